@@ -1,0 +1,35 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+CONFIG := signoff/nevrange.toml
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+PYTHON ?= python3
+
+.PHONY: all netlists sim test unit signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+build/cells/%.spice: cells/%.sch cells/xschemrc
+	@mkdir -p build/cells
+	xschem --rcfile cells/xschemrc -n -s -q -x -o build/cells $< </dev/null >build/cells/$*.log 2>&1 || (cat build/cells/$*.log; exit 1)
+	@test -s $@ || (echo "xschem wrote no netlist for $*"; cat build/cells/$*.log; exit 1)
+	@grep -q '^\.subckt $* ' $@ || (echo "$@ is not a subcircuit"; exit 1)
+
+# main bench at typical
+sim: netlists
+	signoff sim $(CONFIG) merge --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+test: unit signoff
+
+clean:
+	rm -rf build

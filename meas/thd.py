@@ -1,0 +1,64 @@
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from meas import wavefile
+from meas.wavefile import DataError
+
+PERIOD = 200e-6
+SAMPLES = 40
+HOLD_DELAY = 1e-6
+SETTLE = 2e-6
+
+
+def thd_dbc(values):
+    values = np.asarray(values, dtype=float)
+    if len(values) != SAMPLES:
+        raise DataError(f"{len(values)} samples in the window, expected {SAMPLES}")
+    power = np.abs(np.fft.rfft(values - values.mean())) ** 2
+    if power[1] <= 0:
+        raise DataError("no fundamental")
+    harmonics = power[2:SAMPLES // 2].sum()
+    if harmonics <= 0:
+        raise DataError("no harmonic power")
+    return 10 * np.log10(harmonics / power[1])
+
+
+def window_samples(wave):
+    time, clock, held, vcm = wavefile.need(wave, "time", "clk", "samp_high", "vcm")
+    end = time[-1]
+    edges = wavefile.falling_edges(time, clock)
+    edges = edges[(edges >= end - PERIOD) & (edges + HOLD_DELAY <= end)]
+    return wavefile.at(time, held - vcm, edges + HOLD_DELAY)
+
+
+def nonlinear_mv(wave):
+    time, drive, sum_low, ain = wavefile.need(wave, "time", "drive", "sum_low", "ain")
+    threshold = 0.5 * np.max(drive)
+
+    # skip the closing transient of SW2
+    driving = (drive > threshold) & (np.interp(time - SETTLE, time, drive) > threshold)
+    if np.count_nonzero(driving) < 3 or np.max(drive) <= 0:
+        raise DataError("no point with drive asserted")
+    x, y = ain[driving], sum_low[driving]
+    if np.ptp(x) == 0:
+        raise DataError("ain does not move while driving")
+    slope, offset = np.polyfit(x, y, 1)
+    residual = y - (offset + slope * x)
+    return 1e3 * np.ptp(residual)
+
+
+def measure(folder):
+    hold = wavefile.read(os.path.join(folder, "thd_hold.txt"))
+    nohold = wavefile.read(os.path.join(folder, "thd_nohold.txt"))
+    return {
+        "hold_dbc": thd_dbc(window_samples(hold)),
+        "nohold_dbc": thd_dbc(window_samples(nohold)),
+        "sum_low_nonlin_mv": nonlinear_mv(hold),
+    }
+
+
+if __name__ == "__main__":
+    sys.exit(wavefile.main(measure))

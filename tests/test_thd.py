@@ -1,0 +1,139 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from meas import thd
+from meas.wavefile import DataError
+from records import clock, sample_instants, held_wave, write
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FREQUENCY = 5e3
+
+
+def tone(instants, second=-60.0, third=-70.0, amplitude=1.5):
+    phase = 2 * np.pi * FREQUENCY * instants
+    return amplitude * (np.sin(phase) + 10 ** (second / 20) * np.sin(2 * phase)
+                        + 10 ** (third / 20) * np.sin(3 * phase + 0.3))
+
+
+def expected(second, third):
+    return 10 * np.log10(10 ** (second / 10) + 10 ** (third / 10))
+
+
+def test_known_harmonics():
+    instants = np.arange(40) * 5e-6
+    assert thd.thd_dbc(tone(instants)) == pytest.approx(-59.586, abs=0.1)
+
+
+def test_halved_harmonic_moves_six_db():
+    instants = np.arange(40) * 5e-6
+    full = thd.thd_dbc(tone(instants, -60, -200))
+    half = thd.thd_dbc(tone(instants, -60 - 6.0206, -200))
+    assert full - half == pytest.approx(6.02, abs=0.05)
+
+
+def test_amplitude_does_not_matter_but_ratio_does():
+    instants = np.arange(40) * 5e-6
+    assert thd.thd_dbc(2 * tone(instants)) == pytest.approx(thd.thd_dbc(tone(instants)), abs=1e-9)
+
+
+def test_wrong_sample_count_fails():
+    with pytest.raises(DataError):
+        thd.thd_dbc(np.ones(39))
+
+
+def record(second, third, rising_junk=False):
+    time = np.arange(0, 425e-6, 0.1e-6)
+    instants = sample_instants(time)
+    vcm = np.full_like(time, 2.5)
+    held = held_wave(time, 2.5 + tone(instants, second, third), instants)
+    if rising_junk:
+        # a different value in the first half of each hold, before the falling edge moves it
+        rising = instants - 2.5e-6
+        held = held_wave(time, 2.5 + tone(rising, -20, -20), rising, held)
+        held = held_wave(time, 2.5 + tone(instants, second, third), instants, held)
+    drive = np.where((time > 260e-6) & (time < 300e-6), 1.8, 0.0)
+    ain = 2.5 + 0.2 * np.sin(2 * np.pi * FREQUENCY * time)
+    sum_low = 2.5 + 0.01 * (ain - 2.5) + 1e-3 * np.where(ain > 2.6, 1.0, 0.0)
+    return {"time": time, "v(clk)": clock(time), "v(samp_high)": held, "v(vcm)": vcm,
+            "v(drive)": drive, "v(sum_low)": sum_low, "v(ain)": ain}
+
+
+def run(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, os.path.join(ROOT, "meas", "thd.py")],
+                          capture_output=True, text=True, env=env, cwd=ROOT)
+
+
+def figures(stdout):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in stdout.splitlines()}
+
+
+def test_end_to_end_hold_and_nohold_in_both_orders(tmp_path):
+    write(tmp_path / "thd_hold.txt", record(-90, -95))
+    write(tmp_path / "thd_nohold.txt", record(-60, -70))
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["hold_dbc"] == pytest.approx(expected(-90, -95), abs=0.2)
+    assert values["nohold_dbc"] == pytest.approx(expected(-60, -70), abs=0.2)
+
+    write(tmp_path / "thd_hold.txt", record(-60, -70))
+    write(tmp_path / "thd_nohold.txt", record(-90, -95))
+    values = figures(run(tmp_path).stdout)
+    assert values["hold_dbc"] == pytest.approx(expected(-60, -70), abs=0.2)
+    assert values["nohold_dbc"] == pytest.approx(expected(-90, -95), abs=0.2)
+
+
+def test_falling_edge_sample_is_used(tmp_path):
+    write(tmp_path / "thd_hold.txt", record(-80, -85, rising_junk=True))
+    write(tmp_path / "thd_nohold.txt", record(-80, -85))
+    values = figures(run(tmp_path).stdout)
+    assert values["hold_dbc"] == pytest.approx(expected(-80, -85), abs=0.2)
+
+
+def test_nonlinear_part_of_sum_low(tmp_path):
+    write(tmp_path / "thd_hold.txt", record(-90, -95))
+    write(tmp_path / "thd_nohold.txt", record(-90, -95))
+    values = figures(run(tmp_path).stdout)
+    # a 1 mV step riding on a linear term, seen only while driving
+    assert 0.6 < values["sum_low_nonlin_mv"] < 1.2
+
+
+def test_no_drive_fails(tmp_path):
+    hold = record(-90, -95)
+    hold["v(drive)"] = np.zeros_like(hold["time"])
+    write(tmp_path / "thd_hold.txt", hold)
+    write(tmp_path / "thd_nohold.txt", record(-90, -95))
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_missing_file_fails(tmp_path):
+    write(tmp_path / "thd_hold.txt", record(-90, -95))
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_short_record_fails(tmp_path):
+    short = {name: values[:1500] for name, values in record(-90, -95).items()}
+    short["time"] = short["time"] * 0.5
+    write(tmp_path / "thd_hold.txt", short)
+    write(tmp_path / "thd_nohold.txt", record(-90, -95))
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_garbled_file_fails(tmp_path):
+    write(tmp_path / "thd_nohold.txt", record(-90, -95))
+    with open(os.path.join(ROOT, "tests", "cases", "garbled.txt")) as handle:
+        (tmp_path / "thd_hold.txt").write_text(handle.read())
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
