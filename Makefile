@@ -7,11 +7,19 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists sim test unit signoff clean
+STIMULI := build/stimuli/merge.spice build/stimuli/thd.spice
 
-all: netlists
+.PHONY: all netlists stimuli sim test unit signoff clean
+
+all: netlists stimuli
 
 netlists: $(NETLISTS)
+
+stimuli: $(STIMULI)
+
+build/stimuli/%.spice: benches/pattern.py
+	@mkdir -p build/stimuli
+	$(PYTHON) benches/pattern.py $* $@
 
 build/cells/%.spice: cells/%.sch cells/xschemrc
 	@mkdir -p build/cells
@@ -20,13 +28,13 @@ build/cells/%.spice: cells/%.sch cells/xschemrc
 	@grep -q '^\.subckt $* ' $@ || (echo "$@ is not a subcircuit"; exit 1)
 
 # main bench at typical
-sim: netlists
+sim: all
 	signoff sim $(CONFIG) merge --corner tt
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: all
 	signoff run $(CONFIG)
 
 test: unit signoff

@@ -35,14 +35,20 @@ def window_samples(wave):
 
 
 def nonlinear_mv(wave):
-    time, drive, sum_low, ain = wavefile.need(wave, "time", "drive", "sum_low", "ain")
+    time, clock, drive, sum_low, ain = wavefile.need(wave, "time", "clk", "drive", "sum_low", "ain")
     threshold = 0.5 * np.max(drive)
+    if threshold <= 0:
+        raise DataError("drive never rises")
 
-    # skip the closing transient of SW2
-    driving = (drive > threshold) & (np.interp(time - SETTLE, time, drive) > threshold)
-    if np.count_nonzero(driving) < 3 or np.max(drive) <= 0:
-        raise DataError("no point with drive asserted")
-    x, y = ain[driving], sum_low[driving]
+    # at the sample instants, past the closing transient of SW2; the sampler's
+    # own kick through the feedback capacitor decays long before them
+    instants = wavefile.falling_edges(time, clock)
+    driving = instants[(wavefile.at(time, drive, instants) > threshold)
+                       & (wavefile.at(time, drive, instants - SETTLE) > threshold)]
+    if len(driving) < 3:
+        raise DataError("fewer than three samples with drive asserted")
+    x = wavefile.at(time, ain, driving)
+    y = wavefile.at(time, sum_low, driving)
     if np.ptp(x) == 0:
         raise DataError("ain does not move while driving")
     slope, offset = np.polyfit(x, y, 1)

@@ -13,10 +13,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LEVEL = 30e-6
 
 
-def staircase(levels, low_error=0.0, high_error=0.0, sign=-1.0, drive_levels=None, late_error=None):
-    time = np.arange(0, LEVEL * len(levels), 0.1e-6)
+def staircase(levels, low_error=0.0, high_error=0.0, sign=-1.0, drive_levels=None, late_error=None, dwell=None):
+    dwell = np.ones(len(levels)) if dwell is None else np.asarray(dwell, dtype=float)
+    time = np.arange(0, LEVEL * dwell.sum(), 0.1e-6)
     instants = sample_instants(time)
-    starts = np.arange(len(levels)) * LEVEL + 2.8e-6
+    starts = np.concatenate(([0.0], np.cumsum(dwell)[:-1])) * LEVEL + 2.8e-6
     starts[0] = 0.0
     index = np.searchsorted(starts, time, side="right") - 1
     vin = np.asarray(levels)[index]
@@ -113,13 +114,22 @@ def test_scoring_skips_first_conversion_after_step():
 
 
 def test_misrouted_sample_is_counted_and_fails(tmp_path):
-    # SW2 held closed through a level inside the low range
+    # sw2 held closed through a long level inside the low range
+    write(tmp_path / "merge.txt", staircase(LEVELS, drive_levels=[0, 0, 1, 1, 1, 0], dwell=[1, 1, 1, 1, 5, 1]))
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["misrouted"] == 9
+    assert values["error_pct"] == 100
+
+
+def test_short_stay_on_the_high_range_is_not_misrouted(tmp_path):
     write(tmp_path / "merge.txt", staircase(LEVELS, drive_levels=[0, 0, 1, 1, 1, 0]))
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert values["misrouted"] == 2
-    assert values["error_pct"] == 100
+    assert values["misrouted"] == 0
+    assert values["error_pct"] < 0.01
 
 
 def test_no_low_range_sample_fails(tmp_path):

@@ -1,0 +1,26 @@
+nevrange gain of both ranges at dc
+.param sampler_running=1
+vsrc src_ideal 0 2.5
+vtrack track_src 0 0
+vdrive drive_src 0 0
+vpreset preset_src 0 0
+.include $ROOT/benches/channel.spice
+.include $ROOT/spice/pga_high.spice
+.include $ROOT/spice/pga_low.spice
+.include $ROOT/spice/sample_hold.spice
+.include $ROOT/spice/nevrange.spice
+
+.control
+set num_threads=1
+
+* both ranges at the same two points inside the low range
+dc vsrc 2.3 2.7 0.4
+let span = v(ain)[1] - v(ain)[0]
+let gain_high = -(v(out_high)[1] - v(out_high)[0]) / span
+let gain_low = -(v(out_low)[1] - v(out_low)[0]) / span
+let mismatch_pct = 100 * (gain_low / (8 * gain_high) - 1)
+echo "gain_high = $&gain_high"
+echo "gain_low = $&gain_low"
+echo "mismatch_pct = $&mismatch_pct"
+.endc
+.end

@@ -1,0 +1,27 @@
+nevrange merge staircase
+.param sampler_running=1
+.include $ROOT/build/stimuli/merge.spice
+.include $ROOT/benches/channel.spice
+.include $ROOT/spice/pga_high.spice
+.include $ROOT/spice/pga_low.spice
+.include $ROOT/spice/sample_hold.spice
+.include $ROOT/spice/nevrange.spice
+
+.save v(src) v(ain) v(vcm) v(clk) v(samp_high) v(samp_low) v(track) v(drive) v(xdut.sum_low) v(xdut.xhold.hold)
+.tran 20n {stop_time}
+
+.control
+set num_threads=1
+run
+let sum_low = v(xdut.sum_low)
+set wr_singlescale
+set wr_vecnames
+wrdata merge.txt v(src) v(ain) v(vcm) v(clk) v(samp_high) v(samp_low) v(track) v(drive) sum_low
+
+* hold against vcm as sw2 closes
+meas tran hold_first find v(xdut.xhold.hold) when v(drive)=0.7 rise=1 > /dev/null
+meas tran vcm_first find v(vcm) when v(drive)=0.7 rise=1 > /dev/null
+let hold_drive_mv = (hold_first - vcm_first) * 1e3
+echo "hold_drive_mv = $&hold_drive_mv"
+.endc
+.end

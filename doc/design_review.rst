@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work, on paper, against the
+specification's requirements. A second reading of the plan and the
+specification added cases 9 to 12. Each row gives the failing case, its
+severity, the fix that the design carries, and the bench or run that covers it.
+"Now" means the bench exists and runs in CI; "later" means the part it needs is
+not built yet, and the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Covered
+   * - 1
+     - At 125 C, nfet drain junctions on the hold node leak about 3.4 pA to
+       the substrate (170 mV/s on 20 pF). ngspice's default gmin adds about
+       2 pA that exists only in the simulator.
+     - blocks droop
+     - The hold side of SW1 is one pfet in its own n-well on the guard, which
+       F2 holds within a few millivolts of the hold node. No nfet diffusion
+       touches the hold node.
+     - ``droop`` at 125 C with gmin 1e-15 and junction areas on every
+       device; planted fault ``hold_tgate`` puts a transmission gate back
+     - now
+   * - 2
+     - SW2's on-resistance lies outside F2's loop, so the clipped current of
+       the saturated low range moves ``sum_low`` and reaches ``ain``.
+     - blocks THD at ss_cold
+     - SW2 is a wide gate, sized with F2's output impedance to stay under
+       150 Ohm at ss_cold.
+     - ``thd`` prints ``sum_low_nonlin_mv`` beside ``hold_dbc``; ``switch``
+       prints SW2's on-resistance
+     - now
+   * - 3
+     - A hold that was never taken could be driven, and the level shifters
+       could power up with both switches closed, a loop of gain +1.
+     - blocks THD under the logic
+     - Hold valid is set only by a completed tracking period; the shifters
+       power up open while ``vdd_logic`` is absent; benches start with 25 us
+       at ``vcm``.
+     - ``startup`` with ``vdd_logic`` at 0 for 100 us prints
+       ``switch_closed``; the logic bench case is later
+     - now (circuit), later (logic)
+   * - 4
+     - A fast exit used a clipped low code and stored a saturated hold.
+     - blocks merge
+     - The code is chosen per conversion; the prediction includes the slope;
+       a saturated sample taken through SW1 clears hold valid; SW2 never
+       closes in the conversion in which SW1 opened.
+     - ``merge`` steps across both edges of the low range; logic bench cases
+       are later
+     - now (timed pattern), later (logic)
+   * - 5
+     - The hold could go stale while the input stays just inside the low range.
+     - degrades THD
+     - After four open conversions in the band below 4096 without driving,
+       SW1 closes for one conversion.
+     - logic bench case with the input parked at 0.23 V for 10 ms
+     - later
+   * - 6
+     - Samples taken one conversion after a step cannot have settled.
+     - blocks merge
+     - Levels last 30 us and are scored from two conversions after each step.
+     - ``merge`` at every corner
+     - now
+   * - 7
+     - The low-range loop could not be probed inside the drawn cell.
+     - degrades stability evidence
+     - Each PGA brings its feedback node out as ``fb``; the followers bring
+       out their inverting inputs the same way.
+     - ``stability`` breaks all four loops
+     - now (schematic), later (extracted)
+   * - 8
+     - Bias and feedback pole spread over corners (0.6 to 1.8 of typical).
+     - degrades margin
+     - Slew, loop gain and F2's sink are sized at ss_cold; F2 has its own,
+       larger bias.
+     - ``supply`` prints each op-amp's current; ``recovery`` runs both signs
+       at every corner; ``opamp`` prints the bias currents at each corner
+     - now
+   * - 9
+     - A full-scale 5 kHz sine present from reset never gives a valid hold:
+       SW1 is still closed when the low range saturates, so the saturated
+       sample clears hold valid, and no later conversion is inside the low
+       range to take a new one.
+     - blocks THD under the logic
+     - A ``preset`` control moves F1's input from ``sum_low`` to ``vcm``.
+       Outside the low range without a valid hold, the hold is charged from
+       ``vcm`` for one conversion, SW1 opens, hold valid is set and SW2
+       drives.
+     - ``thd`` under the timed pattern, which follows this rule from rest;
+       the logic bench case is later
+     - now (circuit and pattern), later (logic)
+   * - 10
+     - An input that returns to a steady level between T_NEAR and 4096, or a
+       small fast sine that lifts the prediction above 4096, keeps SW2 closed
+       and the high range in use for good.
+     - blocks merge
+     - After 16 conversions below 4096 while driving, SW2 opens and the
+       slope term is ignored for SW2 until the code reaches 4096 again.
+       ``merge`` scores a settled sample inside the low range that came from
+       the high range as a full-scale error and counts it as ``misrouted``.
+     - ``merge`` dwells 150 us inside that band on the way down
+     - now (pattern and measurement), later (logic)
+   * - 11
+     - The saturation check, read as "seen while SW1 was closed" at the
+       strobe, misses the sample that was taken before SW1 opened and arrives
+       after it, so a corrupted hold stays valid.
+     - blocks merge
+     - The check goes by sample time: a code at or above T_SAT whose sample
+       was taken while SW1 was closed clears hold valid, and SW2 waits for
+       that code.
+     - timed pattern follows the rule; logic bench case is later
+     - now (pattern), later (logic)
+   * - 12
+     - With small nominal offsets the recovery bench may start ``out_low`` at
+       the rail nearest its target, so a slow amplifier passes.
+     - degrades recovery evidence
+     - ``recovery`` repeats both signs with the hold offset by +10 mV and
+       -10 mV, prints the rail each case starts from, and reports the
+       longest time.
+     - ``recovery`` at every corner
+     - now

@@ -1,0 +1,53 @@
+Design failures
+===============
+
+Each entry is a failure met while building the channel, with its cause and the
+fix that the design or its benches now carry.
+
+Hold never valid under a full-scale sine
+   With the 1.9 V, 5 kHz sine applied from rest, SW1 was still closed when the
+   low range saturated, the saturated sample cleared hold valid, and no later
+   conversion fell inside the low range to take a new hold. The ``thd`` run
+   without the hold gave -47 dBc. Fix: a ``preset`` control moves F1's input
+   onto ``vcm``, so that a hold is taken from ``vcm`` for one conversion while
+   the input is outside the low range.
+
+Transmission gate has no size parameters
+   xschem writes no parameters on the ``.subckt`` line of a top-level cell, so
+   one ``tgate`` cell could not serve the sampler and SW2. Fix: ``tgate`` at the
+   sampler's size and ``tgate_wide`` for SW2.
+
+Level shifter latch undefined at a dc operating point
+   With ``vdd_logic`` at 0 V both pull-downs are off, and an operating point
+   found a floating state drawing 40 to 64 uA. Fix: a one-sided keeper sets the
+   state during the supply ramp, and power-up is judged by the ``startup``
+   transient from 0 V, never by an operating point.
+
+Input inverter leakage on vdd_logic
+   The 1.8 V input inverter at L = 0.15 um drew 360 nA from ``vdd_logic`` at
+   ff_hot. Fix: L = 0.5 um (0.07 nA), still under 2.5 ns of delay.
+
+Misrouted samples on short levels
+   The first scoring rule counted a sample in the band between T_NEAR and
+   T_USE as misrouted five conversions after a step, which flagged the
+   intended hysteresis of SW2 on every 30 us level. Fix: a sample is misrouted
+   only 22 conversions after its step (16 to release SW2, 4 to settle, one of
+   latency, one of margin), and ``merge`` dwells 150 us in that band.
+
+Sampler kicks in the nonlinear residual of sum_low
+   The peak-to-peak of ``sum_low`` with its linear part removed read 183 mV,
+   all of it spikes at the sampler's closing edges, coupled from ``out_low``
+   through C_FB_L. Fix: the residual is taken at the sample instants, where it
+   reads under 5 mV at tt.
+
+Whole-band noise referred point by point
+   Dividing the output noise by the gain at each frequency blew up above the
+   PGA's bandwidth (8 mV for the high range). Fix: noise in the 10 Hz to
+   100 kHz band is referred point by point, and whole-band noise, which the
+   sampler folds, by the low-frequency gain.
+
+ngspice plots in control scripts
+   Vectors made after one analysis were lost once the next analysis made a new
+   current plot, and a failed ``meas`` keeps its last value. Fix: values that
+   outlive an analysis are kept in control variables, and every figure is
+   printed only from a measure of the same run.
