@@ -1,4 +1,10 @@
+import os
+import subprocess
+import sys
+
 import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 CONVERSION = 5e-6
 STEP = 0.1e-6
@@ -27,3 +33,18 @@ def write(path, columns):
         handle.write(" ".join(names) + "\n")
         for row in data:
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def run_script(name, folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, os.path.join(ROOT, "meas", name)],
+                          capture_output=True, text=True, env=env, cwd=ROOT)
+
+
+def figures(stdout):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in stdout.splitlines()}
+
+
+def assert_fails(result):
+    assert result.returncode != 0
+    assert result.stdout == ""

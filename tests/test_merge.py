@@ -1,15 +1,10 @@
-import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from meas import merge
-from meas.wavefile import DataError
-from records import clock, sample_instants, held_wave, write
+from records import run_script, figures, assert_fails, clock, sample_instants, held_wave, write
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LEVEL = 30e-6
 
 
@@ -41,13 +36,7 @@ DRIVE = [0, 0, 1, 1, 0, 0]
 
 
 def run(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, os.path.join(ROOT, "meas", "merge.py")],
-                          capture_output=True, text=True, env=env, cwd=ROOT)
-
-
-def figures(stdout):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in stdout.splitlines()}
+    return run_script("merge.py", folder)
 
 
 def measured(tmp_path, **options):
@@ -135,8 +124,7 @@ def test_short_stay_on_the_high_range_is_not_misrouted(tmp_path):
 def test_no_low_range_sample_fails(tmp_path):
     write(tmp_path / "merge.txt", staircase(LEVELS, drive_levels=[1] * 6))
     result = run(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
+    assert_fails(result)
 
 
 def test_missing_column_fails(tmp_path):
@@ -144,18 +132,15 @@ def test_missing_column_fails(tmp_path):
     del record["v(samp_low)"]
     write(tmp_path / "merge.txt", record)
     result = run(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
+    assert_fails(result)
 
 
 def test_missing_file_fails(tmp_path):
     result = run(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
+    assert_fails(result)
 
 
 def test_too_few_samples_fails(tmp_path):
     write(tmp_path / "merge.txt", staircase([0.0, 0.1], drive_levels=[0, 0]))
     result = run(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
+    assert_fails(result)

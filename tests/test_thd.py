@@ -1,15 +1,12 @@
 import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from meas import thd
 from meas.wavefile import DataError
-from records import clock, sample_instants, held_wave, write
+from records import ROOT, run_script, figures, assert_fails, clock, sample_instants, held_wave, write
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FREQUENCY = 5e3
 
 
@@ -63,13 +60,7 @@ def record(second, third, rising_junk=False):
 
 
 def run(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, os.path.join(ROOT, "meas", "thd.py")],
-                          capture_output=True, text=True, env=env, cwd=ROOT)
-
-
-def figures(stdout):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in stdout.splitlines()}
+    return run_script("thd.py", folder)
 
 
 def test_end_to_end_hold_and_nohold_in_both_orders(tmp_path):
@@ -109,15 +100,13 @@ def test_no_drive_fails(tmp_path):
     write(tmp_path / "thd_hold.txt", hold)
     write(tmp_path / "thd_nohold.txt", record(-90, -95))
     result = run(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
+    assert_fails(result)
 
 
 def test_missing_file_fails(tmp_path):
     write(tmp_path / "thd_hold.txt", record(-90, -95))
     result = run(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
+    assert_fails(result)
 
 
 def test_short_record_fails(tmp_path):
@@ -126,8 +115,7 @@ def test_short_record_fails(tmp_path):
     write(tmp_path / "thd_hold.txt", short)
     write(tmp_path / "thd_nohold.txt", record(-90, -95))
     result = run(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
+    assert_fails(result)
 
 
 def test_garbled_file_fails(tmp_path):
@@ -135,5 +123,4 @@ def test_garbled_file_fails(tmp_path):
     with open(os.path.join(ROOT, "tests", "cases", "garbled.txt")) as handle:
         (tmp_path / "thd_hold.txt").write_text(handle.read())
     result = run(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
+    assert_fails(result)
