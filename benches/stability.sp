@@ -30,6 +30,10 @@ iprobe_f1 0 fb_f1 dc 0 ac 0
 vprobe_f2 fb_f2 guard dc 0 ac 0
 iprobe_f2 0 fb_f2 dc 0 ac 0
 
+* the open hold node has no dc path of its own; 1 Gohm pins it near vcm at
+* the operating point and is invisible above a few hertz
+rhold_dc xhold.hold vcm 1g
+
 * samplers tracking, the heavier load
 xsample_high out_high samp_high vdd 0 vdd 0 sampler
 xsample_low out_low samp_low vdd 0 vdd 0 sampler
