@@ -51,3 +51,36 @@ ngspice plots in control scripts
    current plot, and a failed ``meas`` keeps its last value. Fix: values that
    outlive an analysis are kept in control variables, and every figure is
    printed only from a measure of the same run.
+
+Substrate current of long pfets
+   At ff_hot the kit models a substrate current of 10 to 20 % of the drain
+   current for pfet_g5v0d10v5 at L of 1.5 to 2 um with about 3 V across it.
+   The op-amp's output source lost 49 uA of 337, and its gain dropped. Fix:
+   pfet current sources and inputs at L = 4 um.
+
+Flicker noise of the mirror load
+   An nfet mirror load of 40/2 um, with the same gm as the input pair, gave
+   15 uV rms of input noise, 10 uV of it flicker. Fix: 80/4 um loads and a
+   400/4 um input pair, about 7 uV.
+
+Nulling resistor above 1/gm1
+   With the Miller zero resistor above 2.6 kOhm the open-loop gain stayed near
+   0 dB and crossed unity again near 600 MHz at ff_hot with a light load. Fix:
+   2 kOhm.
+
+Drain and source resistance per finger
+   ``nrd`` and ``nrs`` computed for one finger gave the 70-finger output
+   device about 90 Ohm of source resistance and an 8 % mirror error. Fix:
+   ``nrd = nrs = 0.29/W`` over the total width.
+
+Bias generator stuck at zero current
+   Without a start-up path the beta multiplier stayed at zero current through
+   a 100 us supply ramp at ss_cold. Fix: a weak pfet pull-up on a start node,
+   released by a copy of the core nfet, and a kick nfet on the pfet gate, which
+   is off once the bias runs.
+
+Open hold node at the operating point
+   With SW1 open the hold node has no dc path, and at ss_cold and ss_hot the
+   stability bench's operating point left F2 saturated, so its loop could not
+   be measured. Fix: the bench ties the hold node to ``vcm`` through 1 GOhm,
+   which sets the operating point and is invisible above a few hertz.

@@ -43,8 +43,14 @@ def read(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise DataError(f"{path}: non-finite value")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise DataError(f"{path}: time does not rise")
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise DataError(f"{path}: time runs backwards")
+
+    # ngspice repeats a time point now and then; keep the later row
+    data = data[np.concatenate((step > 0, [True]))]
+    if len(data) < 2:
+        raise DataError(f"{path}: fewer than two distinct times")
     return {key: data[:, index] for index, key in enumerate(keys)}
 
 

@@ -42,3 +42,11 @@ def test_missing_file_fails(tmp_path):
 def test_missing_column_fails():
     with pytest.raises(DataError):
         wavefile.need({"time": np.zeros(2)}, "time", "clk")
+
+
+def test_repeated_time_keeps_the_later_row(tmp_path):
+    path = tmp_path / "wave.txt"
+    write(path, {"time": np.array([0.0, 1.0, 1.0, 2.0]), "v(ain)": np.array([1.0, 2.0, 5.0, 3.0])})
+    wave = wavefile.read(str(path))
+    assert list(wave["time"]) == [0.0, 1.0, 2.0]
+    assert list(wave["ain"]) == [1.0, 5.0, 3.0]
