@@ -25,14 +25,46 @@ least 8 dB of dynamic range over the high range alone with the same 16-bit ADC.
 
 ## Results
 
-RESULTS
+All figures come from one `signoff run signoff/nevrange.toml` (the `make test`
+of `.ci/run`, on commit bf76dc4), with every block simulated from its
+schematic netlist with estimated wire loads; nothing is extracted yet. Worst
+is over the four corners tt, ss_cold, ss_hot and ff_hot.
+
+| row | limit | at tt | worst, corner | netlist | status |
+|---|---|---|---|---|---|
+| merge_typical: merge error, share of the active range's full scale | at most 0.5 % | 0.290 % | (tt only) | schematic | met |
+| merge_corners | at most 0.5 % | 0.290 % | 0.405 %, ss_hot | schematic | met |
+| thd_hold: high-range THD, 1.9 V 5 kHz, hold engaged | at most -80 dBc | -83.8 dBc | -82.4 dBc, ss_cold | schematic | met on the schematic; the extracted pga_low is pending |
+| thd_hold_stretch | at most -90 dBc at tt | -83.8 dBc | | schematic | stretch, missed |
+| gain_mismatch: \|mean\| + 3 sigma, 30 samples | within +-0.5 % | -0.218 % | -0.219 %, ff_hot | schematic | met |
+| noise_low: 10 Hz to 100 kHz, referred to ain | at most 18 uV | 10.1 uV | 12.1 uV, ss_hot | schematic | met on the schematic; the extracted pga_low is pending |
+| droop at 125 C | at most 5 mV/s | 0.076 mV/s | 0.114 mV/s, ff_hot | schematic | met |
+| recovery, both signs, hold offset 0 and +-10 mV | at most 15 us | 7.6 us | 10.3 us, ss_hot | schematic | met |
+| supply current | at most 1.7 mA at tt | 1.128 mA | (tt only) | schematic | met |
+| stability: least phase margin of four loops | at least 45 deg | 74.9 deg | 70.1 deg, ff_hot | schematic | met |
+| startup after a 100 us ramp | at most 50 us | 0 us | 0 us | schematic | met (bias within 1 % before the ramp ends) |
+| dr_gain, dr_gain_stretch | at least 8 dB, 12 dB | | | model | pending: no model yet |
+| model_agreement | at most 0.2 % | | | model | pending: no model yet |
+| logic_bench, logic_reset | 0 | | | | pending: no logic yet |
+| flow_slack_slow, flow_slack_fast, flow_violations | at least 0 ns, 0 | | | | pending: no logic yet |
+
+Other figures of the same run at tt: THD without the hold -47.4 dBc; the
+nonlinear part of `sum_low` while driving 4.8 mV peak to peak at the sample
+instants; the hold 0.21 mV above `vcm` as SW2 first closes; op-amp currents
+234 uA for each PGA and F1 and 358 uA for F2; phase margins 74.9 (high PGA),
+80.6 (low PGA), 80.2 (F1) and 77.0 deg (F2). The planted fault `hold_tgate`
+(a transmission gate on the hold node) was caught by the droop row.
+
+The block benches `opamp` and `switch` are run by hand with `signoff sim`; no
+row judges them. Every open item, with its reason, is in `signoff/pending`,
+which `.ci/run` prints.
 
 ## Running it
 
 The project needs the tools of the chip image: ngspice, xschem, the SKY130A kit
 under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run that
 ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on
-the pending list below. On a fresh machine:
+`signoff/pending`. On a fresh machine:
 
 ```
 make sim     # the merge bench at typical
