@@ -1,8 +1,4 @@
-"""Stimulus and timed range-select pattern for the channel benches.
-
-The pattern follows the rules of merge_ctrl on ideal high-range codes, with the
-code of each sample arriving one conversion late.
-"""
+"""Stimuli and the timed range-select pattern, from ideal high-range codes."""
 
 import argparse
 import math
@@ -36,7 +32,6 @@ class Control:
         self.settled = 0
         self.track = False
         self.drive = False
-        self.preset = False
         self.hold_valid = False
         self.tracked = 0
         self.open_in_band = 0
@@ -59,7 +54,8 @@ class Control:
         low_valid = self.settled >= SETTLE_COUNT
 
         # a saturated sample taken through sw1 spoils the hold
-        if magnitude >= T_SAT and track_then and not preset_then:
+        spoiled = magnitude >= T_SAT and track_then and not preset_then
+        if spoiled:
             self.hold_valid = False
 
         # sw2 released after a long stay inside, slope ignored until |c| reaches T_DRIVE
@@ -88,7 +84,7 @@ class Control:
             track = preset = True
 
         opened = self.track and not track
-        if opened and self.tracked >= 1:
+        if opened and self.tracked >= 1 and not spoiled:
             self.hold_valid = True
         self.tracked = self.tracked + 1 if track else 0
 
@@ -103,7 +99,7 @@ class Control:
         else:
             drive = self.drive
 
-        self.track, self.drive, self.preset = track, drive, preset
+        self.track, self.drive = track, drive
         return track, drive, preset
 
 
