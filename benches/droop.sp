@@ -1,7 +1,7 @@
 nevrange hold-node droop from the net leakage at the dc operating point
 .param sampler_running=1
-* the hold node is forced to its held value; the forcing current is the net
-* leakage that the 20 pF hold capacitor would otherwise supply
+* the hold node is forced to its held value, so the forcing current is the
+* net leakage that the 20 pF hold capacitor would otherwise supply
 .option gmin=1e-15 savecurrents
 vsrc src_ideal 0 4.4
 vtrack track_src 0 0
@@ -25,7 +25,7 @@ let guard_mv = 1e3 * (v(xdut.guard) - 2.5)
 set leak_pos = "$&leak"
 set guard_pos = "$&guard_mv"
 
-* currents of the devices on the hold node; f2's gate draws none in this kit's model
+* currents of the devices on the hold node (f2's gate draws none in this kit's model)
 show m.xdut.xhold.xsw1.xm5.msky130_fd_pr__pfet_g5v0d10v5 : id ibd ibs
 show m.xdut.xhold.xf2.xm2.msky130_fd_pr__pfet_g5v0d10v5 : id ibd ibs
 show c.xdut.xhold.xhold.c1 : i

@@ -1,6 +1,6 @@
 nevrange input noise referred to the filter node
-* .noise only; every switch in the signal path is open, and the external
-* resistors are noiseless because their noise belongs to the source
+* every switch in the signal path is open, and the external resistors are
+* noiseless because their noise belongs to the source
 vdd vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd_logic}
 vvcm vcm_ideal 0 2.5
@@ -42,8 +42,8 @@ set gain_plot = $curplot
 set dc_low = "$&dc_low"
 set dc_high = "$&dc_high"
 
-* low range: in band point by point, whole band by the dc gain
-* noise leaves its integrated plot current; the spectrum is the one before
+* low range, in band point by point and the whole band by the dc gain
+* noise leaves its integrated plot current, and the spectrum is the one before
 noise v(out_low) vsrc dec 20 10 100meg
 setplot previous
 let band = frequency le 100.001e3

@@ -22,7 +22,7 @@ set num_threads=1
 let worst = 0
 let cases = 0
 
-* cases 1 to 3 start from +1 V, 4 to 6 from -1 V; hold offsets 0, +10 mV, -10 mV
+* cases 1 to 3 start from +1 V and 4 to 6 from -1 V, with hold offsets 0, +10 mV and -10 mV
 foreach start 1.08 -1.08
   foreach offset 0 0.01 -0.01
     let end_value = -0.25 * $start

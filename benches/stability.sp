@@ -1,6 +1,7 @@
 nevrange loop stability of the four feedback amplifiers
-* each loop is broken by a series voltage probe and a shunt current probe at its
-* feedback node; two ac runs per loop give the loop gain by middlebrook's method
+* each loop is broken by a series voltage probe and a shunt current probe at
+* its feedback node, and two ac runs per loop give the loop gain by
+* middlebrook's method
 vdd vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd_logic}
 vvcm vcm_ideal 0 2.5
@@ -30,8 +31,8 @@ iprobe_f1 0 fb_f1 dc 0 ac 0
 vprobe_f2 fb_f2 guard dc 0 ac 0
 iprobe_f2 0 fb_f2 dc 0 ac 0
 
-* the open hold node has no dc path of its own; 1 Gohm pins it near vcm at
-* the operating point and is invisible above a few hertz
+* the open hold node has no dc path of its own, so 1 Gohm pins it near vcm
+* at the operating point and is invisible above a few hertz
 rhold_dc xhold.hold vcm 1g
 
 * samplers tracking, the heavier load
@@ -49,7 +50,7 @@ op
 let logic_level = v(vdd_logic)
 set logic_v = "$&logic_level"
 
-* runs ac1 to ac8: voltage then current injection, one loop at a time
+* runs ac1 to ac8, voltage then current injection, one loop at a time
 ac dec 20 100 1g
 alter vprobe_high ac = 0
 alter iprobe_high ac = 1

@@ -1,5 +1,5 @@
 nevrange start-up from a supply ramp, logic supply late
-* vdd ramps over 100 us while vdd_logic stays at 0; the switches must stay open
+* vdd ramps over 100 us while vdd_logic stays at 0, and the switches must stay open
 vdd vdd 0 pwl(0 0 100u {vdd})
 vlogic vdd_logic 0 pwl(0 0 100u 0 101u {vdd_logic})
 vvcm vcm_ideal 0 pwl(0 0 100u 2.5)

@@ -34,7 +34,7 @@ rload vcm load 10k
 xload vcm load drive drive_b vdd 0 tgate_wide
 
 * SW1 opening onto 20 pF
-* the guard comes from a source at the held voltage here; in the channel F2 drives it
+* the guard comes from a source at the held voltage here, where the channel drives it from F2
 vtrack track_src 0 pwl(0 {vdd_logic} 5u {vdd_logic} 5.002u 0)
 rtrack track_src track_logic 1k
 xshift1 track_logic track track_b vdd_logic vdd 0 level_shifter
@@ -66,7 +66,7 @@ tran 0.1n 110u 0 20n
 let half_vdd = v(vdd)[0]/2
 let half_logic = v(vdd_logic)[0]/2
 
-* a failed meas keeps the value it had, so each starts from -1 and is checked;
+* a failed meas keeps the value it had, so each starts from -1 and is checked
 * meas results go to /dev/null so that only the figures print as name = value
 let rise_out = -1
 let rise_out_b = -1
