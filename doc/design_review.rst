@@ -107,7 +107,8 @@ not built yet, and the case stands in ``signoff/pending``.
        slope term is ignored for SW2 until the code reaches 4096 again.
        ``merge`` scores a settled sample inside the low range that came from
        the high range as a full-scale error and counts it as ``misrouted``.
-     - ``merge`` dwells 150 us inside that band on the way down
+     - ``merge`` dwells 150 us inside that band on the way down, and the
+       project's row ``merge_routing`` holds ``misrouted`` at 0
      - now (pattern and measurement), later (logic)
    * - 11
      - The saturation check, read as "seen while SW1 was closed" at the

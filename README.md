@@ -34,6 +34,7 @@ is over the four corners tt, ss_cold, ss_hot and ff_hot.
 |---|---|---|---|---|---|
 | merge_typical: merge error, share of the active range's full scale | at most 0.5 % | 0.290 % | (tt only) | schematic | met |
 | merge_corners | at most 0.5 % | 0.290 % | 0.405 %, ss_hot | schematic | met |
+| merge_routing (the project's own row): settled samples inside the low range taken from the high range | 0 | 0 | 0 at every corner | schematic | met |
 | thd_hold: high-range THD, 1.9 V 5 kHz, hold engaged | at most -80 dBc | -83.8 dBc | -82.4 dBc, ss_cold | schematic | met on the schematic; the extracted pga_low is pending |
 | thd_hold_stretch | at most -90 dBc at tt | -83.8 dBc | | schematic | stretch, missed |
 | gain_mismatch: \|mean\| + 3 sigma, 30 samples | within +-0.5 % | -0.218 % | -0.219 %, ff_hot | schematic | met |
