@@ -26,7 +26,7 @@ least 8 dB of dynamic range over the high range alone with the same 16-bit ADC.
 ## Results
 
 All figures come from one `signoff run signoff/nevrange.toml` (the `make test`
-of `.ci/run`, on commit bf76dc4), with every block simulated from its
+of `.ci/run`, on commit e9fa118), with every block simulated from its
 schematic netlist with estimated wire loads; nothing is extracted yet. Worst
 is over the four corners tt, ss_cold, ss_hot and ff_hot.
 
