@@ -151,19 +151,24 @@ def merge_levels():
     return up + down, dwell
 
 
-def write_merge(handle):
+def merge_staircase():
+    """Source steps as (start, level) from 0 V at rest, the level at a time, and the end."""
     levels, dwell = merge_levels()
     points = [(0.0, 0.0)]
     time = instant(5) + STEP_DELAY
     for level, count in zip(levels, dwell):
         points.append((time, level))
         time += 6 * count * CONVERSION
-    end = time
 
     def level_at(t):
         return [value for start, value in points if start <= t][-1]
 
-    lines = [f"* merge staircase of {len(levels)} levels, {end * 1e6:.1f} us", "vsrc src_ideal 0 pwl(", "+ 0 2.5"]
+    return points, level_at, time
+
+
+def write_merge(handle):
+    points, level_at, end = merge_staircase()
+    lines = [f"* merge staircase of {len(points) - 1} levels, {end * 1e6:.1f} us", "vsrc src_ideal 0 pwl(", "+ 0 2.5"]
     last = 0.0
     for start, value in points[1:]:
         lines.append(f"+ {start:.9g} {2.5 + last:.4f} {start + SOURCE_EDGE:.9g} {2.5 + value:.4f}")
@@ -174,18 +179,22 @@ def write_merge(handle):
     handle.write(f".param stop_time={end:.9g}\n")
 
 
+THD_START = 25e-6
+THD_AMPLITUDE = 1.9
+THD_FREQUENCY = 5e3
+
+
+def thd_level(t):
+    if t < THD_START:
+        return 0.0
+    return THD_AMPLITUDE * math.sin(2 * math.pi * THD_FREQUENCY * (t - THD_START))
+
+
 def write_thd(handle):
-    start = 25e-6
-    end = start + 2 * 200e-6
-    amplitude = 1.9
-    frequency = 5e3
-
-    def level_at(t):
-        return 0.0 if t < start else amplitude * math.sin(2 * math.pi * frequency * (t - start))
-
-    handle.write(f"vsrc src_ideal 0 sin(2.5 {amplitude} {frequency} {start})\n")
+    end = THD_START + 2 / THD_FREQUENCY
+    handle.write(f"vsrc src_ideal 0 sin(2.5 {THD_AMPLITUDE} {THD_FREQUENCY} {THD_START})\n")
     # hold_on = 0 runs the same record with the hold never engaged
-    write_controls(run(level_at, int(math.ceil(end / CONVERSION))), handle, "vdd_logic*hold_on")
+    write_controls(run(thd_level, int(math.ceil(end / CONVERSION))), handle, "vdd_logic*hold_on")
     handle.write(f".param stop_time={end:.9g}\n")
 
 

@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 
@@ -7,16 +6,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import pattern
 
 
-def sine_from_rest(t):
-    return 0.0 if t < 25e-6 else 1.9 * math.sin(2 * math.pi * 5e3 * (t - 25e-6))
-
-
-def states_for(level, conversions):
-    return pattern.run(level, conversions)
-
-
 def test_sine_from_rest_presets_once_then_drives():
-    states = states_for(sine_from_rest, 85)
+    states = pattern.run(pattern.thd_level, 85)
     presets = [k for k, (_, _, preset) in enumerate(states) if preset]
     assert len(presets) == 1
     drives = [k for k, (_, drive, _) in enumerate(states) if drive]
@@ -25,18 +16,8 @@ def test_sine_from_rest_presets_once_then_drives():
 
 
 def test_switches_never_both_closed_and_no_drive_as_sw1_opens():
-    levels, dwell = pattern.merge_levels()
-    starts = []
-    time = pattern.instant(5) + pattern.STEP_DELAY
-    for level, count in zip(levels, dwell):
-        starts.append((time, level))
-        time += 6 * count * pattern.CONVERSION
-
-    def level_at(t):
-        before = [value for start, value in starts if start <= t]
-        return before[-1] if before else 0.0
-
-    states = states_for(level_at, int(time / pattern.CONVERSION))
+    _, level_at, end = pattern.merge_staircase()
+    states = pattern.run(level_at, int(end / pattern.CONVERSION))
     for previous, current in zip(states, states[1:]):
         assert not (current[0] and current[1])
         if previous[0] and not current[0]:
@@ -51,7 +32,7 @@ def test_long_stay_inside_releases_sw2():
         return 1.0 if t < 150e-6 else inside
 
     # the first inside sample is number 30; its code decides state 31
-    states = states_for(level_at, 90)
+    states = pattern.run(level_at, 90)
     released = [k for k in range(31, 90) if not states[k][1]]
     assert released, "sw2 never opened"
     assert released[0] - 30 == pattern.RELEASE_AFTER
