@@ -73,14 +73,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 300 0 0 {name=CC model=cap_mim_m3_1 W=44 
 C {lab_pin.sym} 2200 270 0 1 {name=l44 lab=out}
 C {lab_pin.sym} 2200 330 0 1 {name=l45 lab=nz}
 T {miller cap 3.9 pF: gbw near 9 MHz at ss_cold} 2240 340 0 0 0.2 0.2 {}
-C {capa.sym} 200 600 0 0 {name=CW1 value=5f m=1}
-C {lab_pin.sym} 200 570 0 1 {name=l46 lab=out1}
-C {lab_pin.sym} 200 630 0 1 {name=l47 lab=vss}
-T {wire-load estimate} 240 640 0 0 0.2 0.2 {}
-C {capa.sym} 600 600 0 0 {name=CW2 value=10f m=1}
-C {lab_pin.sym} 600 570 0 1 {name=l48 lab=out}
-C {lab_pin.sym} 600 630 0 1 {name=l49 lab=vss}
-T {wire-load estimate} 640 640 0 0 0.2 0.2 {}
 C {iopin.sym} 0 0 0 0 {name=p1 lab=inp}
 C {iopin.sym} 0 40 0 0 {name=p2 lab=inn}
 C {iopin.sym} 0 80 0 0 {name=p3 lab=out}

@@ -82,22 +82,6 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 700 200 0 0 {name=RFB8 L=70 model=res_high
 C {lab_pin.sym} 700 170 0 0 {name=l_RFB8_p lab=rfb_7}
 C {lab_pin.sym} 700 230 0 0 {name=l_RFB8_m lab=fb}
 C {lab_pin.sym} 680 200 0 0 {name=l_RFB8_b lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=CFB1 model=cap_mim_m3_1 W=57 L=57 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 170 0 0 {name=l_CFB1_t lab=fb}
-C {lab_pin.sym} 1200 230 0 0 {name=l_CFB1_b lab=sum}
-T {C_FB_H: 4 units of 6.6 pF, R_FB_H C_FB_H equal to the low range} 1220 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 200 0 0 {name=CFB2 model=cap_mim_m3_1 W=57 L=57 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1350 170 0 0 {name=l_CFB2_t lab=fb}
-C {lab_pin.sym} 1350 230 0 0 {name=l_CFB2_b lab=sum}
-T {unit} 1370 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=CFB3 model=cap_mim_m3_1 W=57 L=57 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 170 0 0 {name=l_CFB3_t lab=fb}
-C {lab_pin.sym} 1500 230 0 0 {name=l_CFB3_b lab=sum}
-T {unit} 1520 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 200 0 0 {name=CFB4 model=cap_mim_m3_1 W=57 L=57 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1650 170 0 0 {name=l_CFB4_t lab=fb}
-C {lab_pin.sym} 1650 230 0 0 {name=l_CFB4_b lab=sum}
-T {unit} 1670 190 0 0 0.2 0.2 {}
 C {capa.sym} 1200 0 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1200 -30 0 0 {name=l_CW1_p lab=sum}
 C {lab_pin.sym} 1200 30 0 0 {name=l_CW1_m lab=vss}
@@ -106,3 +90,52 @@ C {capa.sym} 1350 0 0 0 {name=CW2 m=1 value=30f footprint=1206 device="wire load
 C {lab_pin.sym} 1350 -30 0 0 {name=l_CW2_p lab=fb}
 C {lab_pin.sym} 1350 30 0 0 {name=l_CW2_m lab=vss}
 T {wire-load estimate, feedback run} 1370 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=CFB1 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 170 0 0 {name=l_CFB1_t lab=sum}
+C {lab_pin.sym} 1200 230 0 0 {name=l_CFB1_b lab=fb}
+T {C_FB_H: 16 cap units, 4 times C_FB_L, so both ranges share one time constant} 1220 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 200 0 0 {name=CFB2 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1300 170 0 0 {name=l_CFB2_t lab=sum}
+C {lab_pin.sym} 1300 230 0 0 {name=l_CFB2_b lab=fb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=CFB3 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 170 0 0 {name=l_CFB3_t lab=sum}
+C {lab_pin.sym} 1400 230 0 0 {name=l_CFB3_b lab=fb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=CFB4 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 170 0 0 {name=l_CFB4_t lab=sum}
+C {lab_pin.sym} 1500 230 0 0 {name=l_CFB4_b lab=fb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 200 0 0 {name=CFB5 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 170 0 0 {name=l_CFB5_t lab=sum}
+C {lab_pin.sym} 1600 230 0 0 {name=l_CFB5_b lab=fb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 200 0 0 {name=CFB6 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1700 170 0 0 {name=l_CFB6_t lab=sum}
+C {lab_pin.sym} 1700 230 0 0 {name=l_CFB6_b lab=fb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 200 0 0 {name=CFB7 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 170 0 0 {name=l_CFB7_t lab=sum}
+C {lab_pin.sym} 1800 230 0 0 {name=l_CFB7_b lab=fb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 200 0 0 {name=CFB8 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1900 170 0 0 {name=l_CFB8_t lab=sum}
+C {lab_pin.sym} 1900 230 0 0 {name=l_CFB8_b lab=fb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 200 0 0 {name=CFB9 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 170 0 0 {name=l_CFB9_t lab=sum}
+C {lab_pin.sym} 2000 230 0 0 {name=l_CFB9_b lab=fb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 200 0 0 {name=CFB10 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 170 0 0 {name=l_CFB10_t lab=sum}
+C {lab_pin.sym} 2100 230 0 0 {name=l_CFB10_b lab=fb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 200 0 0 {name=CFB11 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2200 170 0 0 {name=l_CFB11_t lab=sum}
+C {lab_pin.sym} 2200 230 0 0 {name=l_CFB11_b lab=fb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 200 0 0 {name=CFB12 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2300 170 0 0 {name=l_CFB12_t lab=sum}
+C {lab_pin.sym} 2300 230 0 0 {name=l_CFB12_b lab=fb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 200 0 0 {name=CFB13 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 170 0 0 {name=l_CFB13_t lab=sum}
+C {lab_pin.sym} 2400 230 0 0 {name=l_CFB13_b lab=fb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 200 0 0 {name=CFB14 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2500 170 0 0 {name=l_CFB14_t lab=sum}
+C {lab_pin.sym} 2500 230 0 0 {name=l_CFB14_b lab=fb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 200 0 0 {name=CFB15 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2600 170 0 0 {name=l_CFB15_t lab=sum}
+C {lab_pin.sym} 2600 230 0 0 {name=l_CFB15_b lab=fb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 200 0 0 {name=CFB16 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2700 170 0 0 {name=l_CFB16_t lab=sum}
+C {lab_pin.sym} 2700 230 0 0 {name=l_CFB16_b lab=fb}

@@ -158,10 +158,6 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 3100 200 0 0 {name=RFB32 L=70 model=res_hi
 C {lab_pin.sym} 3100 170 0 0 {name=l_RFB32_p lab=rfb_31}
 C {lab_pin.sym} 3100 230 0 0 {name=l_RFB32_m lab=fb}
 C {lab_pin.sym} 3080 200 0 0 {name=l_RFB32_b lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 200 0 0 {name=CFB1 model=cap_mim_m3_1 W=57 L=57 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3400 170 0 0 {name=l_CFB1_t lab=fb}
-C {lab_pin.sym} 3400 230 0 0 {name=l_CFB1_b lab=sum}
-T {C_FB_L: 1 unit of 6.6 pF, pole 187 kHz with 32 units} 3420 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 800 0 0 0 {name=RDUM1 L=70 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l_RDUM1_p lab=vss}
 C {lab_pin.sym} 800 30 0 0 {name=l_RDUM1_m lab=vss}
@@ -171,11 +167,16 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 900 0 0 0 {name=RDUM2 L=70 model=res_high_
 C {lab_pin.sym} 900 -30 0 0 {name=l_RDUM2_p lab=vss}
 C {lab_pin.sym} 900 30 0 0 {name=l_RDUM2_m lab=vss}
 C {lab_pin.sym} 880 0 0 0 {name=l_RDUM2_b lab=vss}
-C {capa.sym} 1200 0 0 0 {name=CW1 m=1 value=40f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1200 -30 0 0 {name=l_CW1_p lab=sum}
-C {lab_pin.sym} 1200 30 0 0 {name=l_CW1_m lab=vss}
-T {wire-load estimate, summing node with the hold taps} 1220 -10 0 0 0.2 0.2 {}
-C {capa.sym} 1350 0 0 0 {name=CW2 m=1 value=60f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1350 -30 0 0 {name=l_CW2_p lab=fb}
-C {lab_pin.sym} 1350 30 0 0 {name=l_CW2_m lab=vss}
-T {wire-load estimate, feedback run} 1370 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 200 0 0 {name=CFB1 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3400 170 0 0 {name=l_CFB1_t lab=sum}
+C {lab_pin.sym} 3400 230 0 0 {name=l_CFB1_b lab=fb}
+T {C_FB_L: 4 cap units of 1.65 pF, bottom plate on fb, pole 187 kHz with 32 units} 3420 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3550 200 0 0 {name=CFB2 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3550 170 0 0 {name=l_CFB2_t lab=sum}
+C {lab_pin.sym} 3550 230 0 0 {name=l_CFB2_b lab=fb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 200 0 0 {name=CFB3 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3700 170 0 0 {name=l_CFB3_t lab=sum}
+C {lab_pin.sym} 3700 230 0 0 {name=l_CFB3_b lab=fb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3850 200 0 0 {name=CFB4 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3850 170 0 0 {name=l_CFB4_t lab=sum}
+C {lab_pin.sym} 3850 230 0 0 {name=l_CFB4_b lab=fb}

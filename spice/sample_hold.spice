@@ -23,4 +23,8 @@ xhold hold vcm sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xf2 hold f2_fb guard ib_f2 vdd vss opamp
 xsw2 guard sum drive_hv drive_hv_b vdd vss tgate_wide
 csum_wire sum vss 20f
+
+* follower output wire loads, kept out of the opamp leaf for lvs of pga_low
+cf1_wire f1_out vss 10f
+cguard_wire guard vss 10f
 .ends sample_hold
