@@ -9,7 +9,7 @@ PYTHON ?= python3
 
 STIMULI := build/stimuli/merge.spice build/stimuli/thd.spice
 
-.PHONY: all netlists stimuli sim test unit signoff clean
+.PHONY: all netlists stimuli sim test unit signoff offsets clean
 
 all: netlists stimuli
 
@@ -38,6 +38,10 @@ signoff: all
 	signoff run $(CONFIG)
 
 test: unit signoff
+
+# offset difference table at every corner, 30 samples each
+offsets: all
+	$(PYTHON) doc/offsets.py
 
 clean:
 	rm -rf build

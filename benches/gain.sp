@@ -22,5 +22,16 @@ let mismatch_pct = 100 * (gain_low / (8 * gain_high) - 1)
 echo "gain_high = $&gain_high"
 echo "gain_low = $&gain_low"
 echo "mismatch_pct = $&mismatch_pct"
+
+* input offsets, ain - vcm where each output crosses vcm, from the same points
+let x = v(ain) - v(vcm)
+let y_high = v(out_high) - v(vcm)
+let y_low = v(out_low) - v(vcm)
+let offset_high_mv = 1e3 * (x[0] - y_high[0] * (x[1] - x[0]) / (y_high[1] - y_high[0]))
+let offset_low_mv = 1e3 * (x[0] - y_low[0] * (x[1] - x[0]) / (y_low[1] - y_low[0]))
+let offset_diff_mv = offset_low_mv - offset_high_mv
+echo "offset_high_mv = $&offset_high_mv"
+echo "offset_low_mv = $&offset_low_mv"
+echo "offset_diff_mv = $&offset_diff_mv"
 .endc
 .end

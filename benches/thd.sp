@@ -8,7 +8,7 @@ nevrange thd, 1.9 V 5 kHz through the filter, with and without the hold
 .include $ROOT/spice/sample_hold.spice
 .include $ROOT/spice/nevrange.spice
 
-.save v(src) v(ain) v(vcm) v(clk) v(samp_high) v(samp_low) v(track) v(drive) v(xdut.sum_low)
+.save v(ain) v(vcm) v(clk) v(out_high) v(samp_high) v(drive) v(xdut.sum_low)
 .tran 20n {stop_time}
 
 .control
@@ -18,12 +18,12 @@ set wr_vecnames
 
 run
 let sum_low = v(xdut.sum_low)
-wrdata thd_hold.txt v(ain) v(vcm) v(clk) v(samp_high) v(drive) sum_low
+wrdata thd_hold.txt v(ain) v(vcm) v(clk) v(out_high) v(samp_high) v(drive) sum_low
 
 alterparam hold_on=0
 reset
 run
 let sum_low = v(xdut.sum_low)
-wrdata thd_nohold.txt v(ain) v(vcm) v(clk) v(samp_high) v(drive) sum_low
+wrdata thd_nohold.txt v(ain) v(vcm) v(clk) v(out_high) v(samp_high) v(drive) sum_low
 .endc
 .end

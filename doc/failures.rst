@@ -84,3 +84,20 @@ Open hold node at the operating point
    stability bench's operating point left F2 saturated, so its loop could not
    be measured. Fix: the bench ties the hold node to ``vcm`` through 1 GOhm,
    which sets the operating point and is invisible above a few hertz.
+
+Stand-in's charge injection in the THD figure
+   ``thd.hold_dbc`` was read from the stand-in's held value, one microsecond
+   after each sampling edge, and the stand-in's own charge injection set it.
+   On the schematic at tt, on commit a03c8da, the held value read -83.8 dBc
+   with H2 at -85 dBc, while ``out_high`` read just before the sampling edges
+   gave -101.2 dBc (-101.3 dBc at ss_cold, -100.0 dBc at ss_hot and -98.5 dBc
+   at ff_hot) and ``ain`` gave -102.6 dBc. Fix: ``hold_dbc`` and
+   ``nohold_dbc`` are read from ``out_high`` against ``vcm`` 2 ns ahead of the
+   midpoint of each falling clock edge, where the stand-in still tracks, and
+   the stand-in stays on the output as its 10 pF load. The held value's THD is
+   printed beside them as ``held_hold_dbc`` and ``held_nohold_dbc``. A
+   ``signoff sim`` run of the ``thd`` bench at tt on the schematic netlists,
+   on commit 8bf4d5d with this fix, gave -101.3 dBc with the hold and
+   -47.4 dBc without it, against -83.8 dBc and -47.4 dBc for the held value.
+   These figures leave out the poly resistors' own nonlinearity, since the
+   kit's model has no voltage coefficient for them.

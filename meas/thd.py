@@ -10,6 +10,7 @@ from meas.wavefile import DataError
 PERIOD = 200e-6
 SAMPLES = 40
 HOLD_DELAY = 1e-6
+CLOCK_EDGE = 2e-9
 SETTLE = 2e-6
 
 
@@ -26,12 +27,23 @@ def thd_dbc(values):
     return 10 * np.log10(harmonics / power[1])
 
 
-def window_samples(wave):
-    time, clock, held, vcm = wavefile.need(wave, "time", "clk", "samp_high", "vcm")
+def window_edges(time, clock):
     end = time[-1]
     edges = wavefile.falling_edges(time, clock)
-    edges = edges[(edges >= end - PERIOD) & (edges + HOLD_DELAY <= end)]
-    return wavefile.at(time, held - vcm, edges + HOLD_DELAY)
+    return edges[(edges >= end - PERIOD) & (edges + HOLD_DELAY <= end)]
+
+
+def output_samples(wave):
+    time, clock, output, vcm = wavefile.need(wave, "time", "clk", "out_high", "vcm")
+
+    # the stand-in still tracks one clock edge ahead of the falling edge's midpoint, so this
+    # is the value it samples, with every kick it has given out_high included
+    return wavefile.at(time, output - vcm, window_edges(time, clock) - CLOCK_EDGE)
+
+
+def held_samples(wave):
+    time, clock, held, vcm = wavefile.need(wave, "time", "clk", "samp_high", "vcm")
+    return wavefile.at(time, held - vcm, window_edges(time, clock) + HOLD_DELAY)
 
 
 def nonlinear_mv(wave):
@@ -60,8 +72,10 @@ def measure(folder):
     hold = wavefile.read(os.path.join(folder, "thd_hold.txt"))
     nohold = wavefile.read(os.path.join(folder, "thd_nohold.txt"))
     return {
-        "hold_dbc": thd_dbc(window_samples(hold)),
-        "nohold_dbc": thd_dbc(window_samples(nohold)),
+        "hold_dbc": thd_dbc(output_samples(hold)),
+        "nohold_dbc": thd_dbc(output_samples(nohold)),
+        "held_hold_dbc": thd_dbc(held_samples(hold)),
+        "held_nohold_dbc": thd_dbc(held_samples(nohold)),
         "sum_low_nonlin_mv": nonlinear_mv(hold),
     }
 

@@ -5,7 +5,7 @@ import pytest
 
 from meas import thd
 from meas.wavefile import DataError
-from records import ROOT, run_script, figures, assert_fails, clock, sample_instants, held_wave, write
+from records import ROOT, CONVERSION, run_script, figures, assert_fails, clock, write
 
 FREQUENCY = 5e3
 
@@ -42,21 +42,28 @@ def test_wrong_sample_count_fails():
         thd.thd_dbc(np.ones(39))
 
 
-def record(second, third, rising_junk=False):
+def tracked_wave(time, before, after, lag):
+    """before(edge) until lag after each falling edge, then after(edge) until the clock rises."""
+    since = np.mod(time - 2.5e-6, CONVERSION)
+    edge = time - since
+    return np.where(since < lag, before(edge), np.where(since < 2.5e-6, after(edge), before(edge + CONVERSION)))
+
+
+def record(second, third, held=(-70, -75)):
     time = np.arange(0, 425e-6, 0.1e-6)
-    instants = sample_instants(time)
     vcm = np.full_like(time, 2.5)
-    held = held_wave(time, 2.5 + tone(instants, second, third), instants)
-    if rising_junk:
-        # a different value in the first half of each hold, before the falling edge moves it
-        rising = instants - 2.5e-6
-        held = held_wave(time, 2.5 + tone(rising, -20, -20), rising, held)
-        held = held_wave(time, 2.5 + tone(instants, second, third), instants, held)
+
+    # out_high moves 0.3 us after each falling edge, and the stand-in tracks it while the clock is high
+    def tracking(t):
+        return 2.5 + tone(t, second, third)
+    output = tracked_wave(time, tracking, lambda t: 2.5 + tone(t, -20, -20), 0.3e-6)
+    samples = tracked_wave(time, tracking, lambda t: 2.5 + tone(t, *held), 0.0)
+
     drive = np.where((time > 260e-6) & (time < 300e-6), 1.8, 0.0)
     ain = 2.5 + 0.2 * np.sin(2 * np.pi * FREQUENCY * time)
     sum_low = 2.5 + 0.01 * (ain - 2.5) + 1e-3 * np.where(ain > 2.6, 1.0, 0.0)
-    return {"time": time, "v(clk)": clock(time), "v(samp_high)": held, "v(vcm)": vcm,
-            "v(drive)": drive, "v(sum_low)": sum_low, "v(ain)": ain}
+    return {"time": time, "v(clk)": clock(time), "v(out_high)": output, "v(samp_high)": samples,
+            "v(vcm)": vcm, "v(drive)": drive, "v(sum_low)": sum_low, "v(ain)": ain}
 
 
 def run(folder):
@@ -64,26 +71,40 @@ def run(folder):
 
 
 def test_end_to_end_hold_and_nohold_in_both_orders(tmp_path):
-    write(tmp_path / "thd_hold.txt", record(-90, -95))
-    write(tmp_path / "thd_nohold.txt", record(-60, -70))
+    write(tmp_path / "thd_hold.txt", record(-90, -95, held=(-75, -80)))
+    write(tmp_path / "thd_nohold.txt", record(-60, -70, held=(-50, -55)))
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["hold_dbc"] == pytest.approx(expected(-90, -95), abs=0.2)
     assert values["nohold_dbc"] == pytest.approx(expected(-60, -70), abs=0.2)
+    assert values["held_hold_dbc"] == pytest.approx(expected(-75, -80), abs=0.2)
+    assert values["held_nohold_dbc"] == pytest.approx(expected(-50, -55), abs=0.2)
 
-    write(tmp_path / "thd_hold.txt", record(-60, -70))
-    write(tmp_path / "thd_nohold.txt", record(-90, -95))
+    write(tmp_path / "thd_hold.txt", record(-60, -70, held=(-50, -55)))
+    write(tmp_path / "thd_nohold.txt", record(-90, -95, held=(-75, -80)))
     values = figures(run(tmp_path).stdout)
     assert values["hold_dbc"] == pytest.approx(expected(-60, -70), abs=0.2)
     assert values["nohold_dbc"] == pytest.approx(expected(-90, -95), abs=0.2)
+    assert values["held_hold_dbc"] == pytest.approx(expected(-50, -55), abs=0.2)
+    assert values["held_nohold_dbc"] == pytest.approx(expected(-75, -80), abs=0.2)
 
 
-def test_falling_edge_sample_is_used(tmp_path):
-    write(tmp_path / "thd_hold.txt", record(-80, -85, rising_junk=True))
-    write(tmp_path / "thd_nohold.txt", record(-80, -85))
+@pytest.mark.parametrize("output, held", [((-95, -100), (-80, -85)), ((-80, -85), (-95, -100))])
+def test_output_and_held_value_are_kept_apart(tmp_path, output, held):
+    write(tmp_path / "thd_hold.txt", record(*output, held=held))
+    write(tmp_path / "thd_nohold.txt", record(*output, held=held))
     values = figures(run(tmp_path).stdout)
-    assert values["hold_dbc"] == pytest.approx(expected(-80, -85), abs=0.2)
+    assert values["hold_dbc"] == pytest.approx(expected(*output), abs=0.2)
+    assert values["held_hold_dbc"] == pytest.approx(expected(*held), abs=0.2)
+
+
+def test_output_is_read_before_the_falling_edge(tmp_path):
+    write(tmp_path / "thd_hold.txt", record(-90, -95))
+    write(tmp_path / "thd_nohold.txt", record(-90, -95))
+    values = figures(run(tmp_path).stdout)
+    assert values["hold_dbc"] == pytest.approx(expected(-90, -95), abs=0.2)
+    assert values["nohold_dbc"] == pytest.approx(expected(-90, -95), abs=0.2)
 
 
 def test_nonlinear_part_of_sum_low(tmp_path):
@@ -97,6 +118,16 @@ def test_nonlinear_part_of_sum_low(tmp_path):
 def test_no_drive_fails(tmp_path):
     hold = record(-90, -95)
     hold["v(drive)"] = np.zeros_like(hold["time"])
+    write(tmp_path / "thd_hold.txt", hold)
+    write(tmp_path / "thd_nohold.txt", record(-90, -95))
+    result = run(tmp_path)
+    assert_fails(result)
+
+
+@pytest.mark.parametrize("column", ["v(out_high)", "v(samp_high)", "v(clk)"])
+def test_missing_column_fails(tmp_path, column):
+    hold = record(-90, -95)
+    del hold[column]
     write(tmp_path / "thd_hold.txt", hold)
     write(tmp_path / "thd_nohold.txt", record(-90, -95))
     result = run(tmp_path)
