@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit work, on paper, against the
 specification's requirements. A second reading of the plan and the
-specification added cases 9 to 12. Each row gives the failing case, its
+specification added cases 9 to 12, and a review of the revised plan against
+the first-cut channel added cases 13 to 19. Each row gives the failing case, its
 severity, the fix that the design carries, and the bench or run that covers it.
 "Now" means the bench exists and runs in CI; "later" means the part it needs is
 not built yet, and the case stands in ``signoff/pending``.
@@ -75,8 +76,8 @@ not built yet, and the case stands in ``signoff/pending``.
      - degrades stability evidence
      - Each PGA brings its feedback node out as ``fb``; the followers bring
        out their inverting inputs the same way.
-     - ``stability`` breaks all four loops
-     - now (schematic), later (extracted)
+     - ``stability`` breaks all four loops, on the extracted ``pga_low``
+     - now
    * - 8
      - Bias and feedback pole spread over corners (0.6 to 1.8 of typical).
      - degrades margin
@@ -129,3 +130,68 @@ not built yet, and the case stands in ``signoff/pending``.
        longest time.
      - ``recovery`` at every corner
      - now
+   * - 13
+     - The ADC stand-in's own charge injection sets the THD figure: its held
+       value read -83.8 dBc at tt while ``out_high`` at the sampling instants
+       read -101.2 dBc, and still -84.0 dBc with the low range replaced by a
+       linear 20 kOhm.
+     - degrades THD evidence
+     - ``hold_dbc`` and ``nohold_dbc`` are read from ``out_high`` just before
+       each sampling edge, with the stand-in kept as the 10 pF load; the held
+       value's THD is printed beside them.
+     - ``thd`` at every corner; the before and after are in the design
+       failures
+     - now
+   * - 14
+     - A bootstrapped, bottom-plate stand-in held to -100 dBc of its own would
+       still pull the figure 3.5 to 6.4 dB above a channel at -101 dBc.
+     - degrades THD evidence
+     - As case 13: the stand-in stays the plain load.
+     - ``thd`` at every corner
+     - now
+   * - 15
+     - A bootstrapped stand-in has no dc track state, so the ac runs of the
+       stability bench would see an open switch.
+     - moot
+     - None needed while the stand-in stays a transmission gate; any change of
+       the stand-in reruns ``stability``.
+     - ``stability`` at every corner
+     - now
+   * - 16
+     - ``supply`` probed op-amp devices inside ``pga_low``, which are renumbered
+       once the block is extracted, so the run became void.
+     - blocks supply
+     - ``current_ma`` comes from the supply pin alone; per-op-amp currents
+       are printed only for blocks that stay schematic.
+     - ``supply`` at tt on the extracted channel
+     - now
+   * - 17
+     - The dynamic-range budget left the noise bandwidth open. Each range's
+       noise as the ADC samples it is its whole-band noise folded by
+       sampling, about 15 uV for the low range at tt, so the gain is 10 to
+       13 dB rather than 13 to 15 dB.
+     - degrades margin
+     - Each range's noise is its sampled noise, over the whole band with the
+       stand-in tracking and its kT/C, referred to ``ain``.
+     - ``dr`` prints both ranges' sampled noise and both dynamic ranges at
+       every corner
+     - later
+   * - 18
+     - A row of the drawn block's own configuration fails when its bench
+       reaches a listed cell with no layout, and an ideal current source in
+       place of ``bias_gen`` would stand in for an IP block.
+     - blocks the drawn block's sign-off
+     - The configuration of ``pga_low`` lists only the drawn block; its bench
+       includes ``bias_gen``, the other op-amps it biases and the stand-in as
+       unlisted netlists.
+     - ``signoff run signoff/pga_low.toml``
+     - now
+   * - 19
+     - A step out of the low range between a sample and SW1's opening stores a
+       saturated ``sum_low`` that no code taken while SW1 was closed shows, and
+       DRIVE then moves ``ain`` by up to about 15 mV.
+     - degrades accuracy against the source
+     - After tracking ``sum_low``, hold valid waits for the code of the first
+       sample taken after SW1 opened, and is set only if it is below T_SAT.
+     - logic bench case with a step 0.5 us after a sample while SW1 is closed
+     - later
