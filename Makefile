@@ -9,13 +9,18 @@ PYTHON ?= python3
 
 STIMULI := build/stimuli/merge.spice build/stimuli/thd.spice
 
-.PHONY: all netlists stimuli sim test unit signoff offsets clean
+.PHONY: all netlists stimuli layout plots sim test unit signoff offsets clean
 
-all: netlists stimuli
+all: netlists stimuli layout
 
 netlists: $(NETLISTS)
 
 stimuli: $(STIMULI)
+
+layout: build/layout/pga_low.gds
+
+# the layout's picture in doc/, redrawn by hand after a layout change
+plots: doc/pga_low_layout.png
 
 build/stimuli/%.spice: benches/pattern.py
 	@mkdir -p build/stimuli
@@ -26,6 +31,16 @@ build/cells/%.spice: cells/%.sch cells/xschemrc
 	xschem --rcfile cells/xschemrc -n -s -q -x -o build/cells $< </dev/null >build/cells/$*.log 2>&1 || (cat build/cells/$*.log; exit 1)
 	@test -s $@ || (echo "xschem wrote no netlist for $*"; cat build/cells/$*.log; exit 1)
 	@grep -q '^\.subckt $* ' $@ || (echo "$@ is not a subcircuit"; exit 1)
+
+# magic exits 0 after a script error, so a gds left from an earlier run is removed first
+build/layout/pga_low.gds: layout/pga_low.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/pga_low.tcl </dev/null >build/layout/pga_low.log 2>&1 || (cat build/layout/pga_low.log; exit 1)
+	@test -s $@ || (echo "magic wrote no layout"; tail -20 build/layout/pga_low.log; exit 1)
+
+doc/pga_low_layout.png: build/layout/pga_low.gds doc/plot_layout.py
+	$(PYTHON) doc/plot_layout.py $< $@
 
 # main bench at typical
 sim: all

@@ -69,10 +69,20 @@ C {lab_pin.sym} 1800 270 0 0 {name=l41 lab=out1}
 C {lab_pin.sym} 1800 330 0 0 {name=l42 lab=nz}
 C {lab_pin.sym} 1780 300 0 0 {name=l43 lab=vss}
 T {nulling resistor 2 kOhm, below 1/gm1 at ff_hot} 1840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 300 0 0 {name=CC model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2200 270 0 1 {name=l44 lab=out}
-C {lab_pin.sym} 2200 330 0 1 {name=l45 lab=nz}
-T {miller cap 3.9 pF: gbw near 9 MHz at ss_cold} 2240 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 300 0 0 {name=CC1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2200 270 0 1 {name=l44 lab=nz}
+C {lab_pin.sym} 2200 330 0 1 {name=l45 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 300 0 0 {name=CC2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2300 270 0 1 {name=l46 lab=nz}
+C {lab_pin.sym} 2300 330 0 1 {name=l47 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 300 0 0 {name=CC3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 270 0 1 {name=l48 lab=nz}
+C {lab_pin.sym} 2400 330 0 1 {name=l49 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 300 0 0 {name=CC4 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2500 270 0 1 {name=l50 lab=nz}
+C {lab_pin.sym} 2500 330 0 1 {name=l51 lab=out}
+T {miller cap 3.9 pF as four 22 um units, the kit draws no side above 30 um: gbw near 9 MHz at ss_cold} 2200 360 0 0 0.2 0.2 {}
+T {bottom plates on out, so their substrate capacitance loads the driven output} 2200 390 0 0 0.2 0.2 {}
 C {iopin.sym} 0 0 0 0 {name=p1 lab=inp}
 C {iopin.sym} 0 40 0 0 {name=p2 lab=inn}
 C {iopin.sym} 0 80 0 0 {name=p3 lab=out}

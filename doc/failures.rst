@@ -101,3 +101,24 @@ Stand-in's charge injection in the THD figure
    -47.4 dBc without it, against -83.8 dBc and -47.4 dBc for the held value.
    These figures leave out the poly resistors' own nonlinearity, since the
    kit's model has no voltage coefficient for them.
+
+MIM units above 30 um
+   The kit's MIM generator draws no side above 30 um, so the 57 um feedback
+   capacitor units and the 44 um Miller capacitor could not be drawn as one
+   device each. Fix: C_FB_L is four 28.5 um units, C_FB_H sixteen of the same
+   units so that both ranges keep one time constant, and the Miller capacitor
+   is four 22 um units (3.94 pF against 3.905 pF).
+
+Tap distance in the op-amp
+   Magic's latch-up rule failed where the middle of the input pair and of the
+   mirror lay more than 15 um from a tap. Fix: tap strips across the pair's
+   well and across the substrate between the device rows.
+
+Feedback capacitor fringe after extraction
+   The extracted ``pga_low`` carries 291 fF between ``fb`` and ``sum`` beside
+   the 6.58 pF of C_FB_L, about 73 fF a unit, which extraction finds between
+   the plates of every MIM unit (a lone 22 um unit shows 43 fF). The low
+   range's feedback pole moves 4.4 % below the high range's, whose network is
+   still simulated from its schematic. No fix in the drawn block: C_FB_H is
+   built from the same unit, so a drawn ``rnet_high`` carries the same share
+   and the time constants match again.

@@ -10,7 +10,6 @@ CONFIG = "signoff/nevrange.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 SAMPLES = 30
 FIGURE = re.compile(r"^offset_diff_mv = (.*)$", re.M)
-LOW_PGA = {"pga_low", "rnet_low"}
 
 
 class OffsetError(Exception):
@@ -45,21 +44,14 @@ def corner_values(folder, corner):
     return [sample_value(os.path.join(runs, f"{corner}_sample_{n}", "run.log")) for n in numbers]
 
 
-def netlist(printed):
-    """The low PGA's netlist, from the line in which signoff names the netlists it simulated."""
-    lines = [line for line in printed.splitlines() if line.startswith("Not a sign-off. ")]
-    if len(lines) != 1:
-        raise OffsetError("signoff printed no line naming its netlists")
-    words = lines[0].split(";")[0].removeprefix("Not a sign-off. ")
-    if words in ("Extracted netlists", "Configured netlists"):
+def netlist(cells):
+    """The low PGA's netlist, from the cells that a sample's run included."""
+    defined = set(re.findall(r"(?mi)^\.subckt\s+(\S+)", cells))
+    if "rnet_low" in defined:
+        return "schematic"
+    if "pga_low" in defined:
         return "extracted"
-    if words.startswith("Schematic of "):
-        names = re.split(r", | and ", words.removeprefix("Schematic of "))
-        if LOW_PGA & set(names):
-            return "schematic"
-
-    # a shortened list can hide the low pga, so no answer is better than a guess
-    raise OffsetError(f"signoff's line does not say how the low PGA was simulated: {lines[0]}")
+    raise OffsetError("the run's cells define neither rnet_low nor pga_low")
 
 
 def summary(values):
@@ -80,7 +72,7 @@ def table(rows):
         "its output equals ``vcm``, before trim. The difference is the low range's",
         "offset less the high range's. Each corner is one run of",
         f"``signoff sim {CONFIG} gain --corner CORNER`` with {SAMPLES} mismatch samples,",
-        "and the netlist column gives the low PGA's netlist as signoff reported it.",
+        "and the netlist column gives the low PGA's netlist in that run.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -111,12 +103,13 @@ def simulate(runs, corner, cores):
 def collect(runs):
     rows = []
     for corner in CORNERS:
-        log = os.path.join(runs, f"{corner}.log")
-        if not os.path.isfile(log):
-            raise OffsetError(f"{corner}: no printed output in {log}")
-        with open(log) as handle:
+        folder = os.path.join(runs, corner)
+        values = corner_values(folder, corner)
+        cells = os.path.join(folder, "spec", "gain", f"{corner}_sample_1", "cells.spice")
+        if not os.path.isfile(cells):
+            raise OffsetError(f"{corner}: no cells in {cells}")
+        with open(cells) as handle:
             kind = netlist(handle.read())
-        values = corner_values(os.path.join(runs, corner), corner)
         rows.append((corner, *summary(values), len(values), kind))
     return rows
 

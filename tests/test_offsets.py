@@ -25,7 +25,7 @@ def case(name):
         return handle.read()
 
 
-def make_runs(folder, samples=30, printed="offsets_schematic.txt", corners=tuple(PAIRS)):
+def make_runs(folder, samples=30, cells="offsets_schematic.spice", corners=tuple(PAIRS)):
     template = case("offsets_run.log")
     for corner in corners:
         for n in range(1, samples + 1):
@@ -34,7 +34,7 @@ def make_runs(folder, samples=30, printed="offsets_schematic.txt", corners=tuple
             sample.mkdir(parents=True)
             log = re.sub(r"(?m)^offset_diff_mv = .*$", f"offset_diff_mv = {value}", template)
             (sample / "run.log").write_text(log)
-        (folder / f"{corner}.log").write_text(case(printed))
+            (sample / "cells.spice").write_text(case(cells))
     return folder
 
 
@@ -83,24 +83,24 @@ def test_table_from_four_corners(tmp_path):
     ]
 
 
-def test_extracted_netlist_is_taken_from_the_printed_line(tmp_path):
-    result, table = generate(make_runs(tmp_path, printed="offsets_extracted.txt"))
+def test_extracted_netlist_is_taken_from_the_cells(tmp_path):
+    result, table = generate(make_runs(tmp_path, cells="offsets_extracted.spice"))
     assert result.returncode == 0, result.stderr
     assert [row[4] for row in rows(table.read_text())] == ["extracted"] * 4
 
 
-@pytest.mark.parametrize("printed", ["offsets_unclear.txt", "offsets_run.log"])
-def test_unclear_netlist_fails(tmp_path, printed):
-    assert_fails(make_runs(tmp_path, printed=printed))
+@pytest.mark.parametrize("cells", ["offsets_unclear.spice", "offsets_run.log"])
+def test_unclear_netlist_fails(tmp_path, cells):
+    assert_fails(make_runs(tmp_path, cells=cells))
 
 
 def test_missing_corner_fails(tmp_path):
     assert_fails(make_runs(tmp_path, corners=("tt", "ss_cold", "ff_hot")))
 
 
-def test_missing_printed_output_fails(tmp_path):
+def test_missing_cells_fail(tmp_path):
     folder = make_runs(tmp_path)
-    (folder / "ss_hot.log").unlink()
+    (folder / "ss_hot" / "spec" / "gain" / "ss_hot_sample_1" / "cells.spice").unlink()
     assert_fails(folder)
 
 
