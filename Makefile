@@ -3,6 +3,7 @@ PDK ?= sky130A
 export PDK_ROOT PDK
 
 CONFIG := signoff/nevrange.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
@@ -49,8 +50,9 @@ sim: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, and any that fails fails the target
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff
 

@@ -117,7 +117,7 @@ proc pin {name index layer x0 y0 x1 y1} {
 }
 
 # one generated device, kept as a cell definition to place again
-proc device {generator args} {
+proc generate {generator args} {
     set before [cellname list children pga_low]
     box 0 0 0 0
     magic::gencell sky130::$generator scratch {*}$args
@@ -448,7 +448,7 @@ for {set i 1} {$i < $last} {incr i} {
     if {[lsearch $input_units $i] < 0} { lappend feedback_units $i }
 }
 
-set unit [device sky130_fd_pr__res_high_po_5p73 l 70 guard 0]
+set unit [generate sky130_fd_pr__res_high_po_5p73 l 70 guard 0]
 for {set i 0} {$i <= $last} {incr i} {
     set x [unit_x $i]
     place $unit $x 0
@@ -476,7 +476,7 @@ foreach i $dummies {
 # C_FB_L
 # the generator joins the units of each column only, so the top plates (sum)
 # are joined above the units and the bottom plates (fb) below them
-set cap [device sky130_fd_pr__cap_mim_m3_1 w 28.5 l 28.5 nx 2 ny 2]
+set cap [generate sky130_fd_pr__cap_mim_m3_1 w 28.5 l 28.5 nx 2 ny 2]
 place $cap $cap_x $cap_y
 foreach x {-16.51 15.05} {
     vertical metal4 [expr {$cap_x + $x}] [expr {$cap_y + 30.0}] [expr {$cap_y + 32.0}] 0.52
