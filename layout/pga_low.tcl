@@ -517,20 +517,18 @@ track [unit_x 33] $ring_right [expr {-$outer}]
 
 ring $ring_left $ring_bottom $ring_right $ring_top
 
-# op-amp pins out to the left edge, its vss onto the ring
-foreach {y0 y1} {88.34 88.84 36 36.5 30.45 34.45 6.15 7.15} {
-    rect metal2 $ring_left [expr {$amp_y + $y0}] [expr {$amp_x + 1}] [expr {$amp_y + $y1}]
-}
+# op-amp's vss onto the ring
+rect metal2 $ring_left [expr {$amp_y + 30.45}] [expr {$amp_x + 1}] [expr {$amp_y + 34.45}]
 via1 [expr {$ring_left + 1}] [expr {$amp_y + 32.45}]
 
-# ports in the order of the schematic
+# ports in the order of the schematic, the op-amp's pins run out to the left edge
 pin ain 1 metal2 [expr {$ring_right - 1}] [expr {-$outer - 0.5}] $ring_right [expr {-$outer + 0.5}]
-pin vcm 2 metal2 $ring_left [expr {$amp_y + 88.34}] [expr {$ring_left + 1}] [expr {$amp_y + 88.84}]
+pin vcm 2 metal2 $ring_left [expr {$amp_y + 88.34}] [expr {$amp_x + 1}] [expr {$amp_y + 88.84}]
 pin out 3 metal2 [expr {$amp_x + 99.0}] [expr {$amp_y + 118.56}] [expr {$amp_x + 100.0}] [expr {$amp_y + 119.36}]
 pin fb 4 metal3 [expr {$fb_x - 0.5}] 0 [expr {$fb_x + 0.5}] 2
 pin sum 5 metal2 [expr {$sum_x - 0.5}] 0 [expr {$sum_x + 0.5}] 2
-pin ibias 6 metal2 $ring_left [expr {$amp_y + 36}] [expr {$ring_left + 1}] [expr {$amp_y + 36.5}]
-pin vdd 7 metal2 $ring_left [expr {$amp_y + 6.15}] [expr {$ring_left + 1}] [expr {$amp_y + 7.15}]
+pin ibias 6 metal2 $ring_left [expr {$amp_y + 36}] [expr {$amp_x + 1}] [expr {$amp_y + 36.5}]
+pin vdd 7 metal2 $ring_left [expr {$amp_y + 6.15}] [expr {$amp_x + 1}] [expr {$amp_y + 7.15}]
 pin vss 8 metal1 $ring_left $ring_bottom [expr {$ring_left + 2}] [expr {$ring_bottom + 2}]
 
 select top cell
