@@ -10,28 +10,35 @@ PYTHON ?= python3
 
 STIMULI := build/stimuli/merge.spice build/stimuli/thd.spice
 
-.PHONY: all netlists stimuli layout plots sim test unit signoff offsets clean
+.PHONY: all netlists stimuli cosim layout plots sim test unit signoff offsets budget crossed logic flow clean
 
-all: netlists stimuli layout
+all: netlists stimuli layout cosim
 
 netlists: $(NETLISTS)
 
 stimuli: $(STIMULI)
+
+cosim: build/cosim/channel_logic.vvp
 
 layout: build/layout/pga_low.gds
 
 # the layout's picture in doc/, redrawn by hand after a layout change
 plots: doc/pga_low_layout.png
 
-build/stimuli/%.spice: benches/pattern.py
+build/stimuli/%.spice: benches/stimuli.py
 	@mkdir -p build/stimuli
-	$(PYTHON) benches/pattern.py $* $@
+	$(PYTHON) benches/stimuli.py $* $@
 
 build/cells/%.spice: cells/%.sch cells/xschemrc
 	@mkdir -p build/cells
 	xschem --rcfile cells/xschemrc -n -s -q -x -o build/cells $< </dev/null >build/cells/$*.log 2>&1 || (cat build/cells/$*.log; exit 1)
 	@test -s $@ || (echo "xschem wrote no netlist for $*"; cat build/cells/$*.log; exit 1)
 	@grep -q '^\.subckt $* ' $@ || (echo "$@ is not a subcircuit"; exit 1)
+
+# merge_ctrl as the transistor benches run it through d_cosim
+build/cosim/channel_logic.vvp: benches/channel_logic.sv rtl/merge_ctrl.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ $^
 
 # magic exits 0 after a script error, so a gds left from an earlier run is removed first
 build/layout/pga_low.gds: layout/pga_low.tcl
@@ -59,6 +66,35 @@ test: unit signoff
 # offset difference table at every corner, 30 samples each
 offsets: all
 	$(PYTHON) doc/offsets.py
+
+# thd budget of the merged code on the model at tt; the mismatch figures are the
+# gain row's |mean| + 3 sigma and the offset difference's 3 sigma and mean at tt
+# from the ci run that the datasheet names
+BUDGET_MISMATCH_PCT ?= -0.263
+BUDGET_OFFSET_MV ?= 6.17
+BUDGET_OFFSET_MEAN_MV ?= -0.46
+
+budget: all
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) doc/budget.py build/signoff/nevrange.sim.model/spec/model/tt/model_parameters.txt \
+	  $(BUDGET_MISMATCH_PCT) $(BUDGET_OFFSET_MV) $(BUDGET_OFFSET_MEAN_MV) doc/thd_budget.rst
+
+# crossed corners, each block's shortest bench once, outside ci
+CROSSED_CORNERS := ss_cold_rc_low ss_cold_vdd_high ff_hot_vdd_low ff_hot_rc_high sf_cold fs_cold
+CROSSED_BENCHES := opamp switch startup droop pga_low_gain gain stability
+
+crossed: all
+	@status=0; for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
+	  signoff sim corners/crossed.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossed/$$corner.$$bench || status=1; \
+	done; done; exit $$status
+
+# range-select logic: bench around the channel model and reset test, in Icarus
+logic:
+	$(PYTHON) rtl/tb/run.py
+
+# the logic through the kit's stock OpenROAD flow on sky130hd
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build

@@ -1,7 +1,8 @@
-nevrange merge staircase
+nevrange merge staircase under merge_ctrl
 .param sampler_running=1
 .include $ROOT/build/stimuli/merge.spice
 .include $ROOT/benches/channel.spice
+.include $ROOT/benches/logic.spice
 .include $ROOT/spice/pga_high.spice
 .include $ROOT/spice/pga_low.spice
 .include $ROOT/spice/sample_hold.spice

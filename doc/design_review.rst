@@ -5,9 +5,10 @@ The plan was reviewed before any circuit work, on paper, against the
 specification's requirements. A second reading of the plan and the
 specification added cases 9 to 12, and a review of the revised plan against
 the first-cut channel added cases 13 to 19. Each row gives the failing case, its
-severity, the fix that the design carries, and the bench or run that covers it.
-"Now" means the bench exists and runs in CI; "later" means the part it needs is
-not built yet, and the case stands in ``signoff/pending``.
+severity, the fix that the design carries, and the bench or run in CI that
+covers it. The logic bench cases are those of ``rtl/tb/logic_bench.sv``, which
+runs ``merge_ctrl`` around the channel model, and ``merge`` and ``thd`` run the
+transistor channel under ``merge_ctrl`` through d_cosim.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +30,7 @@ not built yet, and the case stands in ``signoff/pending``.
        touches the hold node.
      - ``droop`` at 125 C with gmin 1e-15 and junction areas on every
        device; planted fault ``hold_tgate`` puts a transmission gate back
-     - now
+     - yes
    * - 2
      - SW2's on-resistance lies outside F2's loop, so the clipped current of
        the saturated low range moves ``sum_low`` and reaches ``ain``.
@@ -38,7 +39,7 @@ not built yet, and the case stands in ``signoff/pending``.
        150 Ohm at ss_cold.
      - ``thd`` prints ``sum_low_nonlin_mv`` beside ``hold_dbc``; ``switch``
        prints SW2's on-resistance
-     - now
+     - yes
    * - 3
      - A hold that was never taken could be driven, and the level shifters
        could power up with both switches closed, a loop of gain +1.
@@ -47,8 +48,9 @@ not built yet, and the case stands in ``signoff/pending``.
        power up open while ``vdd_logic`` is absent; benches start with 25 us
        at ``vcm``.
      - ``startup`` with ``vdd_logic`` at 0 for 100 us prints
-       ``switch_closed``; the logic bench case is later
-     - now (circuit), later (logic)
+       ``switch_closed``; logic bench cases ``sine_from_reset`` and
+       ``reset_every_state``
+     - yes
    * - 4
      - A fast exit used a clipped low code and stored a saturated hold.
      - blocks merge
@@ -56,28 +58,28 @@ not built yet, and the case stands in ``signoff/pending``.
        a saturated sample taken through SW1 clears hold valid; SW2 never
        closes in the conversion in which SW1 opened.
      - ``merge`` steps across both edges of the low range; logic bench cases
-       are later
-     - now (timed pattern), later (logic)
+       ``fast_exit`` and ``thd_stimulus``
+     - yes
    * - 5
      - The hold could go stale while the input stays just inside the low range.
      - degrades THD
      - After four open conversions in the band below 4096 without driving,
        SW1 closes for one conversion.
-     - logic bench case with the input parked at 0.23 V for 10 ms
-     - later
+     - logic bench case ``parked_band``, the input parked at 0.23 V for 10 ms
+     - yes
    * - 6
      - Samples taken one conversion after a step cannot have settled.
      - blocks merge
      - Levels last 30 us and are scored from two conversions after each step.
      - ``merge`` at every corner
-     - now
+     - yes
    * - 7
      - The low-range loop could not be probed inside the drawn cell.
      - degrades stability evidence
      - Each PGA brings its feedback node out as ``fb``; the followers bring
        out their inverting inputs the same way.
      - ``stability`` breaks all four loops, on the extracted ``pga_low``
-     - now
+     - yes
    * - 8
      - Bias and feedback pole spread over corners (0.6 to 1.8 of typical).
      - degrades margin
@@ -85,7 +87,7 @@ not built yet, and the case stands in ``signoff/pending``.
        larger bias.
      - ``supply`` prints each op-amp's current; ``recovery`` runs both signs
        at every corner; ``opamp`` prints the bias currents at each corner
-     - now
+     - yes
    * - 9
      - A full-scale 5 kHz sine present from reset never gives a valid hold:
        SW1 is still closed when the low range saturates, so the saturated
@@ -96,9 +98,9 @@ not built yet, and the case stands in ``signoff/pending``.
        Outside the low range without a valid hold, the hold is charged from
        ``vcm`` for one conversion, SW1 opens, hold valid is set and SW2
        drives.
-     - ``thd`` under the timed pattern, which follows this rule from rest;
-       the logic bench case is later
-     - now (circuit and pattern), later (logic)
+     - ``thd`` from rest under ``merge_ctrl``; logic bench cases
+       ``sine_from_reset`` and ``thd_stimulus``
+     - yes
    * - 10
      - An input that returns to a steady level between T_NEAR and 4096, or a
        small fast sine that lifts the prediction above 4096, keeps SW2 closed
@@ -109,8 +111,9 @@ not built yet, and the case stands in ``signoff/pending``.
        ``merge`` scores a settled sample inside the low range that came from
        the high range as a full-scale error and counts it as ``misrouted``.
      - ``merge`` dwells 150 us inside that band on the way down, and the
-       project's row ``merge_routing`` holds ``misrouted`` at 0
-     - now (pattern and measurement), later (logic)
+       project's row ``merge_routing`` holds ``misrouted`` at 0; logic bench
+       case ``release_in_band``
+     - yes
    * - 11
      - The saturation check, read as "seen while SW1 was closed" at the
        strobe, misses the sample that was taken before SW1 opened and arrives
@@ -119,8 +122,8 @@ not built yet, and the case stands in ``signoff/pending``.
      - The check goes by sample time: a code at or above T_SAT whose sample
        was taken while SW1 was closed clears hold valid, and SW2 waits for
        that code.
-     - timed pattern follows the rule; logic bench case is later
-     - now (pattern), later (logic)
+     - logic bench case ``saturated_through_sw1``
+     - yes
    * - 12
      - With small nominal offsets the recovery bench may start ``out_low`` at
        the rail nearest its target, so a slow amplifier passes.
@@ -129,7 +132,7 @@ not built yet, and the case stands in ``signoff/pending``.
        -10 mV, prints the rail each case starts from, and reports the
        longest time.
      - ``recovery`` at every corner
-     - now
+     - yes
    * - 13
      - The ADC stand-in's own charge injection sets the THD figure: its held
        value read -83.8 dBc at tt while ``out_high`` at the sampling instants
@@ -141,14 +144,14 @@ not built yet, and the case stands in ``signoff/pending``.
        value's THD is printed beside them.
      - ``thd`` at every corner; the before and after are in the design
        failures
-     - now
+     - yes
    * - 14
      - A bootstrapped, bottom-plate stand-in held to -100 dBc of its own would
        still pull the figure 3.5 to 6.4 dB above a channel at -101 dBc.
      - degrades THD evidence
      - As case 13: the stand-in stays the plain load.
      - ``thd`` at every corner
-     - now
+     - yes
    * - 15
      - A bootstrapped stand-in has no dc track state, so the ac runs of the
        stability bench would see an open switch.
@@ -156,7 +159,7 @@ not built yet, and the case stands in ``signoff/pending``.
      - None needed while the stand-in stays a transmission gate; any change of
        the stand-in reruns ``stability``.
      - ``stability`` at every corner
-     - now
+     - yes
    * - 16
      - ``supply`` probed op-amp devices inside ``pga_low``, which are renumbered
        once the block is extracted, so the run became void.
@@ -164,7 +167,7 @@ not built yet, and the case stands in ``signoff/pending``.
      - ``current_ma`` comes from the supply pin alone; per-op-amp currents
        are printed only for blocks that stay schematic.
      - ``supply`` at tt on the extracted channel
-     - now
+     - yes
    * - 17
      - The dynamic-range budget left the noise bandwidth open. Each range's
        noise as the ADC samples it is its whole-band noise folded by
@@ -175,7 +178,7 @@ not built yet, and the case stands in ``signoff/pending``.
        stand-in tracking and its kT/C, referred to ``ain``.
      - ``dr`` prints both ranges' sampled noise and both dynamic ranges at
        every corner
-     - later
+     - yes
    * - 18
      - A row of the drawn block's own configuration fails when its bench
        reaches a listed cell with no layout, and an ideal current source in
@@ -185,7 +188,7 @@ not built yet, and the case stands in ``signoff/pending``.
        includes ``bias_gen``, the other op-amps it biases and the stand-in as
        unlisted netlists.
      - ``signoff run signoff/pga_low.toml``
-     - now
+     - yes
    * - 19
      - A step out of the low range between a sample and SW1's opening stores a
        saturated ``sum_low`` that no code taken while SW1 was closed shows, and
@@ -193,5 +196,6 @@ not built yet, and the case stands in ``signoff/pending``.
      - degrades accuracy against the source
      - After tracking ``sum_low``, hold valid waits for the code of the first
        sample taken after SW1 opened, and is set only if it is below T_SAT.
-     - logic bench case with a step 0.5 us after a sample while SW1 is closed
-     - later
+     - logic bench case ``step_after_sample``, a step 0.5 us after a sample
+       while SW1 is closed
+     - yes

@@ -122,3 +122,38 @@ Feedback capacitor fringe after extraction
    still simulated from its schematic. No fix in the drawn block: C_FB_H is
    built from the same unit, so a drawn ``rnet_high`` carries the same share
    and the time constants match again.
+
+Logic inputs wider than 32 bits
+   The first cosimulation wrapper took one 35-bit input vector (clock, reset,
+   the sampler's clock and both 16-bit codes). The bits above 31 landed on
+   bits 2 to 0, over the low code's last bits, so the logic saw garbled codes
+   without any message. Fix: the wrapper takes three input ports of 3, 16 and
+   16 bits, which the Icarus bridge fills in their declared order.
+
+Analog logic clock
+   A 10 MHz pulse source with 2 ns edges, turned digital by a bridge, put two
+   breakpoints on every edge. A 100 us stretch of ``merge`` took 68 s against
+   27 s with the clock made by a digital oscillator, and the whole staircase
+   took 18 minutes at tt. Fix: the logic's clock is a digital oscillator that
+   never reaches the analog side.
+
+Icarus time reversal
+   With signoff's HSPICE-compatible parsing (``ngbehavior=hsa``), a switch
+   change that Icarus put out at 44.1 us made d_cosim cut the analog step,
+   ngspice retried it from 44.098 us, and the bridge printed "time reversal"
+   as an error, which voids the run. Fix: d_cosim's output delay is 25 ns,
+   longer than the 20 ns step limit, so outputs are always scheduled without a
+   cut step. The switches then move 25 ns after the clock edge.
+
+One Icarus run per ngspice run
+   A d_cosim simulation cannot start again after ``reset``, so the ``thd``
+   deck could no longer run the record without the hold as a second transient.
+   Fix: the deck holds a second channel on the same source, whose switch
+   controls are the logic's outputs gated off in the bench, and both records
+   come from one transient.
+
+Quantizer bits from B-source division
+   In the bench quantizer, ``floor(level / pwr(2, 15))`` gave 0 for a level
+   of 32768 (a code of 0), because the B-source quotient fell just below the
+   integer, and a code of 0 read as -32768. Fix: each bit divides the code plus half a code, which keeps every
+   quotient off an integer.

@@ -8,33 +8,61 @@ from meas import wavefile
 from meas.wavefile import DataError
 
 CONVERSION = 5e-6
-HOLD_DELAY = 1e-6
 FULL_SCALE = 1.6
 CODES = 32768
-GAIN = {"low": 6.4, "high": 0.8}
+GAIN = {True: 6.4, False: 0.8}
+RANGE_RATIO = 8
 T_DRIVE = 4096
 T_USE = 3840
-SETTLE_COUNT = 4
 SCORE_AFTER = 2 * CONVERSION - 0.5e-6
 ROUTE_AFTER = 22 * CONVERSION - 0.5e-6
 LOW_SPAN = T_USE / T_DRIVE * 0.25
 STEP = 1e-3
 MIN_SCORED = 20
+EDGE_WINDOW = 0.2e-6
+RECORD_FIELDS = 8
 
 
-def code(held):
-    return np.clip(np.round(held / FULL_SCALE * CODES), -CODES, CODES - 1).astype(int)
+def read_record(path):
+    """The logic's record: sample time in ns, code_high, code_low, merged, range_low, track, preset, drive."""
+    if not os.path.isfile(path):
+        raise DataError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != RECORD_FIELDS:
+                raise DataError(f"{path}:{number}: {len(fields)} fields, expected {RECORD_FIELDS}")
+            try:
+                sampled = float(fields[0]) * 1e-9
+                values = [int(field) for field in fields[1:]]
+            except ValueError:
+                raise DataError(f"{path}:{number}: not a number")
+            rows.append([sampled] + values)
+    if len(rows) < 2:
+        raise DataError(f"{path}: fewer than two conversions")
+    data = np.array(rows, dtype=float)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise DataError(f"{path}: sample times do not rise")
+    if not np.all(np.isin(data[:, 4], (0, 1))):
+        raise DataError(f"{path}: range_low is not 0 or 1")
+    return data
 
 
-def choose_ranges(code_high, code_low, driving):
-    ranges = []
-    count = 0
-    for c, low, drive in zip(code_high, code_low, driving):
-        count = count + 1 if abs(c) < T_DRIVE and not drive else 0
-        clipped = low <= -CODES or low >= CODES - 1
-        usable = count >= SETTLE_COUNT and abs(c) < T_USE and not clipped
-        ranges.append("low" if usable else "high")
-    return ranges
+def matching_edges(sampled, edges):
+    # the logic sees each sampling edge at its next clock, up to one clock period late
+    index = np.searchsorted(edges, sampled, side="right") - 1
+    if np.any(index < 0):
+        raise DataError("a recorded sample comes before the first sampling edge")
+    matched = edges[index]
+    late = sampled - matched
+    if np.any(late > EDGE_WINDOW):
+        worst = np.argmax(late)
+        raise DataError(f"recorded sample at {sampled[worst] * 1e6:.3f} us has no sampling edge within "
+                        f"{EDGE_WINDOW * 1e9:.0f} ns before it")
+    return matched
 
 
 def step_times(time, source):
@@ -52,29 +80,28 @@ def since_step(instants, steps):
     return since
 
 
-def score(instants, vin, held_high, held_low, driving, steps):
-    code_high, code_low = code(held_high), code(held_low)
-    ranges = choose_ranges(code_high, code_low, driving)
+def merged_output(merged, range_low):
+    """The merged code as the output voltage of the range it came from."""
+    return merged / np.where(range_low, 1, RANGE_RATIO) * FULL_SCALE / CODES
+
+
+def score(instants, vin, merged, range_low, steps):
+    low = np.asarray(range_low).astype(bool)
     since = since_step(instants, steps)
     scored = since >= SCORE_AFTER
     if np.count_nonzero(scored) < MIN_SCORED:
         raise DataError(f"{np.count_nonzero(scored)} scored samples, at least {MIN_SCORED} needed")
 
-    errors = np.zeros(len(instants))
-    misrouted = np.zeros(len(instants), dtype=bool)
-    for index, used in enumerate(ranges):
-        held = held_low[index] if used == "low" else held_high[index]
-        errors[index] = 100 * abs(held + GAIN[used] * vin[index]) / FULL_SCALE
-        misrouted[index] = (used == "high" and since[index] >= ROUTE_AFTER
-                            and abs(vin[index]) < LOW_SPAN)
+    gain = np.where(low, GAIN[True], GAIN[False])
+    errors = 100 * np.abs(merged_output(merged, low) + gain * vin) / FULL_SCALE
+    misrouted = ~low & (since >= ROUTE_AFTER) & (np.abs(vin) < LOW_SPAN)
     errors[misrouted] = 100.0
 
     figures = {}
-    for used in ("low", "high"):
-        mask = scored & (np.array(ranges) == used)
-        if not np.any(mask):
-            raise DataError(f"no scored sample in the {used} range")
-        figures[f"error_{used}_pct"] = errors[mask].max()
+    for name, mask in (("low", low), ("high", ~low)):
+        if not np.any(scored & mask):
+            raise DataError(f"no scored sample in the {name} range")
+        figures[f"error_{name}_pct"] = errors[scored & mask].max()
     worst = np.argmax(np.where(scored, errors, -1))
     figures["error_pct"] = errors[worst]
     figures["worst_time_us"] = instants[worst] * 1e6
@@ -85,17 +112,13 @@ def score(instants, vin, held_high, held_low, driving, steps):
 
 def measure(folder):
     wave = wavefile.read(os.path.join(folder, "merge.txt"))
-    time, source, ain, vcm, clock, high, low, drive = wavefile.need(
-        wave, "time", "src", "ain", "vcm", "clk", "samp_high", "samp_low", "drive")
+    record = read_record(os.path.join(folder, "logic.txt"))
+    time, source, ain, vcm, clock, drive = wavefile.need(wave, "time", "src", "ain", "vcm", "clk", "drive")
     if np.max(drive) <= 0:
         raise DataError("drive never rises")
-    edges = wavefile.falling_edges(time, clock)
-    edges = edges[edges + HOLD_DELAY <= time[-1]]
-    vin = wavefile.at(time, ain - vcm, edges)
-    held_high = wavefile.at(time, high - vcm, edges + HOLD_DELAY)
-    held_low = wavefile.at(time, low - vcm, edges + HOLD_DELAY)
-    driving = wavefile.at(time, drive, edges) > 0.5 * np.max(drive)
-    return score(edges, vin, held_high, held_low, driving, step_times(time, source))
+    instants = matching_edges(record[:, 0], wavefile.falling_edges(time, clock))
+    vin = wavefile.at(time, ain - vcm, instants)
+    return score(instants, vin, record[:, 3], record[:, 4], step_times(time, source))
 
 
 if __name__ == "__main__":

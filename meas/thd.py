@@ -68,9 +68,22 @@ def nonlinear_mv(wave):
     return 1e3 * np.ptp(residual)
 
 
+def without_suffix(wave, suffix, shared=("time", "clk")):
+    """The second channel's columns under the first channel's names."""
+    renamed = {}
+    for key, values in wave.items():
+        if key in shared:
+            renamed[key] = values
+        elif key.endswith(suffix):
+            renamed[key[:-len(suffix)]] = values
+        else:
+            raise DataError(f"column {key} is not one of the channel with the suffix {suffix}")
+    return renamed
+
+
 def measure(folder):
     hold = wavefile.read(os.path.join(folder, "thd_hold.txt"))
-    nohold = wavefile.read(os.path.join(folder, "thd_nohold.txt"))
+    nohold = without_suffix(wavefile.read(os.path.join(folder, "thd_nohold.txt")), "_nohold")
     return {
         "hold_dbc": thd_dbc(output_samples(hold)),
         "nohold_dbc": thd_dbc(output_samples(nohold)),

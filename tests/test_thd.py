@@ -66,13 +66,29 @@ def record(second, third, held=(-70, -75)):
             "v(vcm)": vcm, "v(drive)": drive, "v(sum_low)": sum_low, "v(ain)": ain}
 
 
+def write_nohold(path, wave):
+    shared = ("time", "v(clk)")
+    write(path, {key if key in shared else key.replace(")", "_nohold)"): values for key, values in wave.items()})
+
+
 def run(folder):
     return run_script("thd.py", folder)
 
 
+def test_nohold_record_under_the_first_channel_names_fails(tmp_path):
+    write(tmp_path / "thd_hold.txt", record(-90, -95))
+    write(tmp_path / "thd_nohold.txt", record(-60, -70))
+    assert_fails(run(tmp_path))
+
+
+def test_suffix_is_taken_off_each_column():
+    wave = thd.without_suffix({"time": 1, "clk": 2, "ain_nohold": 3, "sum_low_nohold": 4}, "_nohold")
+    assert wave == {"time": 1, "clk": 2, "ain": 3, "sum_low": 4}
+
+
 def test_end_to_end_hold_and_nohold_in_both_orders(tmp_path):
     write(tmp_path / "thd_hold.txt", record(-90, -95, held=(-75, -80)))
-    write(tmp_path / "thd_nohold.txt", record(-60, -70, held=(-50, -55)))
+    write_nohold(tmp_path / "thd_nohold.txt", record(-60, -70, held=(-50, -55)))
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
@@ -82,7 +98,7 @@ def test_end_to_end_hold_and_nohold_in_both_orders(tmp_path):
     assert values["held_nohold_dbc"] == pytest.approx(expected(-50, -55), abs=0.2)
 
     write(tmp_path / "thd_hold.txt", record(-60, -70, held=(-50, -55)))
-    write(tmp_path / "thd_nohold.txt", record(-90, -95, held=(-75, -80)))
+    write_nohold(tmp_path / "thd_nohold.txt", record(-90, -95, held=(-75, -80)))
     values = figures(run(tmp_path).stdout)
     assert values["hold_dbc"] == pytest.approx(expected(-60, -70), abs=0.2)
     assert values["nohold_dbc"] == pytest.approx(expected(-90, -95), abs=0.2)
@@ -93,7 +109,7 @@ def test_end_to_end_hold_and_nohold_in_both_orders(tmp_path):
 @pytest.mark.parametrize("output, held", [((-95, -100), (-80, -85)), ((-80, -85), (-95, -100))])
 def test_output_and_held_value_are_kept_apart(tmp_path, output, held):
     write(tmp_path / "thd_hold.txt", record(*output, held=held))
-    write(tmp_path / "thd_nohold.txt", record(*output, held=held))
+    write_nohold(tmp_path / "thd_nohold.txt", record(*output, held=held))
     values = figures(run(tmp_path).stdout)
     assert values["hold_dbc"] == pytest.approx(expected(*output), abs=0.2)
     assert values["held_hold_dbc"] == pytest.approx(expected(*held), abs=0.2)
@@ -101,7 +117,7 @@ def test_output_and_held_value_are_kept_apart(tmp_path, output, held):
 
 def test_output_is_read_before_the_falling_edge(tmp_path):
     write(tmp_path / "thd_hold.txt", record(-90, -95))
-    write(tmp_path / "thd_nohold.txt", record(-90, -95))
+    write_nohold(tmp_path / "thd_nohold.txt", record(-90, -95))
     values = figures(run(tmp_path).stdout)
     assert values["hold_dbc"] == pytest.approx(expected(-90, -95), abs=0.2)
     assert values["nohold_dbc"] == pytest.approx(expected(-90, -95), abs=0.2)
@@ -109,7 +125,7 @@ def test_output_is_read_before_the_falling_edge(tmp_path):
 
 def test_nonlinear_part_of_sum_low(tmp_path):
     write(tmp_path / "thd_hold.txt", record(-90, -95))
-    write(tmp_path / "thd_nohold.txt", record(-90, -95))
+    write_nohold(tmp_path / "thd_nohold.txt", record(-90, -95))
     values = figures(run(tmp_path).stdout)
     # a 1 mV step riding on a linear term, seen only while driving
     assert 0.6 < values["sum_low_nonlin_mv"] < 1.2
@@ -119,7 +135,7 @@ def test_no_drive_fails(tmp_path):
     hold = record(-90, -95)
     hold["v(drive)"] = np.zeros_like(hold["time"])
     write(tmp_path / "thd_hold.txt", hold)
-    write(tmp_path / "thd_nohold.txt", record(-90, -95))
+    write_nohold(tmp_path / "thd_nohold.txt", record(-90, -95))
     result = run(tmp_path)
     assert_fails(result)
 
@@ -129,7 +145,7 @@ def test_missing_column_fails(tmp_path, column):
     hold = record(-90, -95)
     del hold[column]
     write(tmp_path / "thd_hold.txt", hold)
-    write(tmp_path / "thd_nohold.txt", record(-90, -95))
+    write_nohold(tmp_path / "thd_nohold.txt", record(-90, -95))
     result = run(tmp_path)
     assert_fails(result)
 
@@ -144,13 +160,13 @@ def test_short_record_fails(tmp_path):
     short = {name: values[:1500] for name, values in record(-90, -95).items()}
     short["time"] = short["time"] * 0.5
     write(tmp_path / "thd_hold.txt", short)
-    write(tmp_path / "thd_nohold.txt", record(-90, -95))
+    write_nohold(tmp_path / "thd_nohold.txt", record(-90, -95))
     result = run(tmp_path)
     assert_fails(result)
 
 
 def test_garbled_file_fails(tmp_path):
-    write(tmp_path / "thd_nohold.txt", record(-90, -95))
+    write_nohold(tmp_path / "thd_nohold.txt", record(-90, -95))
     with open(os.path.join(ROOT, "tests", "cases", "garbled.txt")) as handle:
         (tmp_path / "thd_hold.txt").write_text(handle.read())
     result = run(tmp_path)

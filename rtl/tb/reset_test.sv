@@ -1,0 +1,131 @@
+`timescale 1ns / 1ps
+
+module reset_test;
+  localparam int PERIOD = 100;
+  localparam int CONVERSION = 50;
+  localparam int SEGMENT = 10;
+  localparam int CONVERSIONS = 100;
+  localparam int STATES = 13;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic code_valid = 1'b0;
+  logic signed [15:0] code_high = '0, code_low = '0;
+  logic track, preset, drive, range_low, merged_valid;
+  logic signed [18:0] merged;
+
+  merge_ctrl dut (.*);
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // high-range codes that walk the logic through every state
+  function automatic int level(int k);
+    int levels[CONVERSIONS / SEGMENT] = '{-10000, 3800, 3800, 1000, -3800, 6000, 1000, 9000, -3800, 0};
+    return levels[k / SEGMENT];
+  endfunction
+
+  function automatic logic signed [15:0] low_code(int high);
+    int low = 8 * high;
+    if (low > 32767) low = 32767;
+    if (low < -32768) low = -32768;
+    return 16'(low);
+  endfunction
+
+  string names[STATES] = '{"power-up", "waiting to settle", "low valid", "tracking sum_low", "preset",
+                           "hold pending", "hold valid, open", "open in band", "refresh", "driving",
+                           "driving below 4096", "level only", "switch closing"};
+  int entered[STATES];
+  int unknown = 0;
+  int resets = 0;
+
+  function automatic logic [STATES-1:0] state_now();
+    logic [STATES-1:0] state;
+    int magnitude = dut.previous < 0 ? -dut.previous : dut.previous;
+
+    state[0] = $isunknown(dut.want_track);
+    state[1] = dut.settled != 4 && !dut.want_track && !dut.want_drive && !dut.hold_valid;
+    state[2] = dut.settled == 4;
+    state[3] = dut.want_track && !dut.want_preset;
+    state[4] = dut.want_preset;
+    state[5] = dut.hold_pending;
+    state[6] = dut.hold_valid && !dut.want_track && !dut.want_drive;
+    state[7] = dut.open_in_band != 0;
+    state[8] = dut.want_track && dut.settled == 4 && magnitude >= 3584 && magnitude < 4096;
+    state[9] = dut.want_drive;
+    state[10] = dut.below_driving != 0;
+    state[11] = dut.level_only;
+    state[12] = dut.closing != 0;
+    return state;
+  endfunction
+
+  task automatic count_unknown();
+    logic [23:0] outputs = {track, preset, drive, range_low, merged, merged_valid};
+    foreach (outputs[i])
+      if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown++;
+  endtask
+
+  // asserted between clock edges with unknown inputs, released at a falling edge
+  task automatic enter_reset();
+    logic [STATES-1:0] state = state_now();
+    foreach (state[i])
+      if (state[i] === 1'b1) entered[i]++;
+    resets++;
+
+    #(PERIOD / 4);
+    rst_n = 1'b0;
+    code_valid = 1'bx;
+    code_high = 'x;
+    code_low = 'x;
+    #1 count_unknown();
+    repeat (3) begin
+      @(negedge clk);
+      count_unknown();
+    end
+
+    code_valid = 1'b0;
+    code_high = '0;
+    code_low = '0;
+    @(negedge clk);
+    rst_n = 1'b1;
+    repeat (4) begin
+      @(negedge clk);
+      count_unknown();
+    end
+  endtask
+
+  task automatic run_until(int last, int offset);
+    for (int k = 0; k <= last; k++) begin
+      repeat (CONVERSION - 1) @(negedge clk);
+      code_valid = 1'b1;
+      code_high = 16'(level(k));
+      code_low = low_code(level(k));
+      @(negedge clk);
+      code_valid = 1'b0;
+    end
+    repeat (offset) @(negedge clk);
+  endtask
+
+  int offsets[5] = '{0, 1, 2, 3, 25};
+  int missed = 0;
+
+  initial begin
+    repeat (2) @(negedge clk);
+    enter_reset();
+
+    for (int last = 0; last < CONVERSIONS; last++)
+      foreach (offsets[i]) begin
+        run_until(last, offsets[i]);
+        enter_reset();
+      end
+
+    foreach (names[i]) begin
+      $display("reset from %-20s %4d times", names[i], entered[i]);
+      if (entered[i] == 0) missed++;
+    end
+    if (missed != 0) $fatal(1, "%0d states never reached before a reset", missed);
+
+    $display("resets = %0d", resets);
+    $display("reset_unknown = %0d", unknown);
+    $finish;
+  end
+endmodule
