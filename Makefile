@@ -22,8 +22,14 @@ cosim: build/cosim/channel_logic.vvp
 
 layout: build/layout/pga_low.gds
 
-# the layout's picture in doc/, redrawn by hand after a layout change
+# the datasheet's pictures, redrawn by hand after a layout change or a new run;
+# RUN names the signoff folder of the run that the datasheet quotes
+RUN ?= build/signoff/nevrange
+
 plots: doc/pga_low_layout.png
+	$(PYTHON) doc/plot_runs.py merge $(RUN)/spec/merge/tt doc/merge_error.png
+	$(PYTHON) doc/plot_runs.py thd $(RUN)/spec/thd/tt doc/thd_spectrum.png
+	$(PYTHON) doc/plot_runs.py noise $(RUN)/spec/dr/tt doc/noise_spectrum.png
 
 build/stimuli/%.spice: benches/stimuli.py
 	@mkdir -p build/stimuli

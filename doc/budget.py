@@ -156,7 +156,7 @@ def main(arguments):
         rows.append((label, thd_dbc(run(binary, values, hold, f"variant{index}"), PERIODS)))
 
     with open(output, "w") as handle:
-        handle.write(f".. written by doc/budget.py from {os.path.relpath(parameters_path, ROOT)}\n\n")
+        handle.write(".. written by doc/budget.py from the model parameters at tt of the run that the datasheet names\n\n")
         handle.write(".. list-table::\n   :header-rows: 1\n\n   * - contribution\n     - THD of the merged code, dBc\n")
         for label, value in rows:
             handle.write(f"   * - {label}\n     - {value:.1f}\n")

@@ -44,6 +44,7 @@ def thd_spectrum(folder, axes):
         level = 10 * np.log10(power[1:] / power[1])
         harmonic = np.arange(1, len(power))
         axes.bar(harmonic + offset, level + 160, bottom=-160, width=0.3, label=label)
+    axes.set_xticks(range(1, len(power), 2))
     axes.set_xlabel("harmonic of 5 kHz")
     axes.set_ylabel("dBc at out_high")
     axes.set_ylim(-160, 5)
@@ -57,7 +58,7 @@ def noise_spectrum(folder, axes):
         data = np.loadtxt(os.path.join(folder, f"noise_{name}.txt"))
         axes.loglog(data[:, 0], 1e9 * np.sqrt(data[:, 1]) / gain, label=f"{name} range")
     axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("noise at ain (nV/sqrt(Hz))")
+    axes.set_ylabel("held-node noise over dc gain (nV/rtHz)")
     axes.legend()
 
 
