@@ -6,6 +6,10 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from meas import dr
+from meas.wavefile import DataError
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "model", "nevrange_model.sv")
 LEVELS_TOP = os.path.join(ROOT, "model", "levels_tb.sv")
@@ -24,6 +28,7 @@ CODES = 32768
 R_SOURCE = 50.0
 R_FILTER = 1e3
 LINEAR_INPUT = 1e-3
+ADC_NOISE = 45e-6
 
 BLOCK_FIGURES = ("r_in_high", "r_in_low", "r_fb_high", "r_fb_low", "c_fb_high", "c_fb_low", "gbw_high",
                  "gbw_low", "r_track", "r_drive", "offset_f1", "offset_f2")
@@ -183,6 +188,27 @@ def model_figures(means):
     return found
 
 
+def with_adc(sampled_uv, gain):
+    """A range's sampled noise at ain with the ADC's noise and quantization added, referred the same way."""
+    adc_uv = 1e6 * math.sqrt(ADC_NOISE ** 2 + (FULL_SCALE / CODES) ** 2 / 12)
+    return math.sqrt(sampled_uv ** 2 + (adc_uv / gain) ** 2)
+
+
+def noise_figures(folder, params, temperature):
+    """The transistors' sampled noise of each range, and the model's from records that carry it."""
+    switch = dr.simulate(folder, "dr_switch.sp", {}, ["ron_high_ohm", "ron_low_ohm"])
+    noise = dr.simulate(folder, "dr_noise.sp", {"ron_high": switch["ron_high_ohm"], "ron_low": switch["ron_low_ohm"]},
+                        dr.NOISE_FIGURES)
+    sampled = dr.sampled_noise(noise, temperature)
+    noisy = dict(params, noise_high_ain=1e-6 * sampled["sampled_high_uv"],
+                 noise_low_ain=1e-6 * sampled["sampled_low_uv"])
+    path = os.path.join(folder, "model_parameters_noise.txt")
+    write_parameters(path, noisy)
+    model = dr.range_noise(dr.run_model(folder, path))
+    return {name: (model[f"model_{name}_uv"], with_adc(sampled[f"sampled_{name}_uv"], abs(model[f"gain_{name}"])))
+            for name in RANGES}
+
+
 def netlist_kind(path):
     """Whether the netlist's pga_low is Magic's extraction or the hand-written level."""
     try:
@@ -252,10 +278,19 @@ def main():
         print(f"offset_{name}_model_mv = {1e3 * model[f'offset_{name}']:.5f}")
         print(f"offset_{name}_{kind}_mv = {1e3 * channel[f'offset_{name}']:.5f}")
 
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not math.isfinite(temperature):
+        raise BenchError("SIGNOFF_TEMP is not set")
+    print("noise at ain with the ADC's: the model's records against the transistors' sampled noise from .noise "
+          "with the ADC's 45 uV and quantization added")
+    for name, (model_uv, transistor_uv) in noise_figures(folder, params, temperature).items():
+        print(f"noise_{name}_model_uv = {model_uv:.3f}")
+        print(f"noise_{name}_{kind}_uv = {transistor_uv:.3f}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except (BenchError, DataError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -139,3 +139,11 @@ def test_failing_tool_fails(tmp_path, script):
 def test_tool_output_is_passed_on(tmp_path):
     assert bench.run([sys.executable, "-c", "print('gain_low = -6.4')"], str(tmp_path / "tool.log"),
                      str(tmp_path)) == "gain_low = -6.4\n"
+
+
+def test_adc_noise_is_added_in_quadrature_and_referred_by_the_gain():
+    adc_uv = 1e6 * math.sqrt(45e-6 ** 2 + (1.6 / 32768) ** 2 / 12)
+    assert bench.with_adc(0.0, 1.0) == pytest.approx(47.16, abs=0.01)
+    assert bench.with_adc(0.0, 6.4) == pytest.approx(adc_uv / 6.4, rel=1e-9)
+    assert bench.with_adc(20.0, 6.4) == pytest.approx(math.hypot(20.0, adc_uv / 6.4), rel=1e-9)
+    assert bench.with_adc(20.0, 0.8) > bench.with_adc(20.0, 6.4)
