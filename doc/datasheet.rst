@@ -223,8 +223,10 @@ Electrical characteristics
 --------------------------
 
 Every figure in this section comes from one run of ``.ci/run`` in a fresh
-clone with an empty HOME, on commit ce55e55, in which ``signoff run`` ended in
+clone with an empty HOME, on commit 693a223, in which ``signoff run`` ended in
 SIGNOFF PASS for ``signoff/nevrange.toml`` and for ``signoff/pga_low.toml``.
+An earlier run on commit ce55e55, before the ``model`` bench printed noise,
+gave the same figures.
 Min and max are taken over the corners tt, ss_cold (ss, 4.5 V, -40 C, high
 passives), ss_hot (ss, 4.5 V, 125 C, high passives) and ff_hot (ff, 5.5 V,
 125 C, low passives), with the corner in parentheses, and typ is tt.
@@ -458,8 +460,11 @@ kT/C.
 
 The model tracks the extracted channel beside its gain. At tt its low-range
 pole is 174.0 kHz against 170.2 kHz, its high-range pole 182.9 kHz against
-186.0 kHz, and its offsets -0.034 mV (low) and -0.069 mV (high) against
--0.034 mV and -0.066 mV. The logic maps to 716 sky130hd cells.
+186.0 kHz, its offsets -0.034 mV (low) and -0.069 mV (high) against
+-0.034 mV and -0.066 mV, and its noise with the ADC's, from its own records,
+19.9 uV (low) and 106.5 uV (high) against 19.9 uV and 106.1 uV from the
+transistors' sampled noise with the ADC's added. Over the corners the noise
+figures agree within 0.6 %. The logic maps to 716 sky130hd cells.
 
 Input-offset difference before trim
 -----------------------------------

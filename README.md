@@ -26,10 +26,9 @@ least 8 dB of dynamic range over the high range alone with the same 16-bit ADC.
 ## Results
 
 The figures come from one run of `.ci/run` in a fresh clone with an empty
-HOME, on commit ce55e55: `signoff run` ended in SIGNOFF PASS for both
-`signoff/nevrange.toml` and `signoff/pga_low.toml`, in 11 min 15 s on 8 cores.
-`signoff/pending` then held only the project's own row for the datasheet,
-which no check reads, and the datasheet's commit emptied it. Every transistor row simulates the extracted
+HOME, on commit 693a223: `signoff run` ended in SIGNOFF PASS for both
+`signoff/nevrange.toml` and `signoff/pga_low.toml`, with `signoff/pending`
+empty, in 13 min 3 s on 8 cores. Every transistor row simulates the extracted
 `pga_low` (capacitance only) with the other blocks from their schematics,
 which is what "extracted" means below; signoff's own table words these rows
 "met on the schematic" because those other blocks are not drawn. `merge` and
@@ -66,7 +65,10 @@ to -49.6 dBc over the corners) and the stand-in's held value -83.7 dBc with the
 hold at tt, which is the stand-in's own charge injection; each range's sampled
 noise at tt, 18.5 uV (low) and 88.3 uV (high) at `ain`, and with the ADC's
 45 uV in the model records 20.0 uV and 106.7 uV; dynamic ranges of 82.5 dB
-(high range) and 97.0 dB (merged) at tt. The simulated THD leaves out the poly
+(high range) and 97.0 dB (merged) at tt. Beside its gain, the `model` bench
+prints the model's poles, offsets and noise against the transistors' (at tt a
+low-range pole of 174.0 kHz against 170.2 kHz extracted, and 19.9 uV of noise
+with the ADC's on both sides). The simulated THD leaves out the poly
 resistors' voltage coefficient, which the kit's model does not carry. The
 planted faults `hold_tgate` (a transmission gate on the hold node),
 `rnet_low_unit` (one R_FB_L unit entered 7 um long in the network's schematic,
