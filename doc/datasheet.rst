@@ -46,7 +46,7 @@ The hold is refreshed only while the low range is valid and linear.
 
 ``merge_ctrl`` runs on a 10 MHz clock with a ``code_valid`` strobe every 5 us.
 A code arrives one conversion after its sample. From each high-range code c
-the logic forms the prediction p = |c| + 2|c - c_prev| and applies these
+the logic forms the prediction ``p = |c| + 2|c - c_prev|`` and applies these
 rules:
 
 .. list-table::
@@ -56,7 +56,7 @@ rules:
    * - Signal
      - Rule
    * - low valid
-     - four conversions in a row with |c| < 4096 while SW2 is open (20 us)
+     - four conversions in a row with ``|c| < 4096`` while SW2 is open (20 us)
    * - ``track``
      - low valid and p < 3584; after four conversions open in the band below
        4096 without driving, SW1 closes for one conversion to refresh
@@ -70,9 +70,9 @@ rules:
    * - ``drive``
      - hold valid and p >= 4096; released when p < 3584, or after 16
        conversions in a row below 4096, after which the slope term is
-       ignored until |c| reaches 4096 again
+       ignored until ``|c|`` reaches 4096 again
    * - ``range_low``
-     - low valid, |c| < 3840 and the low code not clipped
+     - low valid, ``|c| < 3840`` and the low code not clipped
 
 SW1 opens at least two clock cycles before SW2 closes, and SW2 never closes in
 the conversion in which SW1 opened from tracking. Because the prediction
