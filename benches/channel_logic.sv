@@ -69,12 +69,11 @@ module channel_logic (
   int record;
   initial record = $fopen("logic.txt", "w");
 
-  always @(posedge clk)
-    if (merged_valid)
-      $fdisplay(record, "%0.1f %0d %0d %0d %0d %0d %0d %0d",
-                code_at, code_high, code_low, merged, range_low, track, preset, drive);
-
   // ngspice never finishes the simulation, so nothing may wait in the buffer
   always @(posedge clk)
-    if (merged_valid) $fflush(record);
+    if (merged_valid) begin
+      $fdisplay(record, "%0.1f %0d %0d %0d %0d %0d %0d %0d",
+                code_at, code_high, code_low, merged, range_low, track, preset, drive);
+      $fflush(record);
+    end
 endmodule

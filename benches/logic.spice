@@ -7,7 +7,7 @@ alogic_clk clock_rate dclk logic_clock
 .model logic_clock d_osc(cntl_array=[0 2] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=180)
 vlogic_rst logic_rst_n 0 pwl(0 0 500n 0 502n {vdd_logic})
 
-* quantizers, read by the logic 1 us after each sampling edge
+* quantizers, read by the logic just under 1 us after each sampling edge
 xquantize_high samp_high vcm clk qh15 qh14 qh13 qh12 qh11 qh10 qh9 qh8 qh7 qh6 qh5 qh4 qh3 qh2 qh1 qh0 quantizer
 xquantize_low samp_low vcm clk ql15 ql14 ql13 ql12 ql11 ql10 ql9 ql8 ql7 ql6 ql5 ql4 ql3 ql2 ql1 ql0 quantizer
 

@@ -27,7 +27,7 @@ def merge_error(folder, axes):
     vin = wavefile.at(time, ain - vcm, instants)
     low = record[:, 4].astype(bool)
     scored = merge.since_step(instants, merge.step_times(time, source)) >= merge.SCORE_AFTER
-    error = 100 * (merge.merged_output(record[:, 3], low) + np.where(low, 6.4, 0.8) * vin) / merge.FULL_SCALE
+    error = merge.signed_errors(vin, record[:, 3], low)
     for mask, label, marker in ((low, "low range", "o"), (~low, "high range", "s")):
         axes.plot(vin[scored & mask], error[scored & mask], marker, markersize=3, label=label)
     axes.set_xlabel("input at ain against vcm (V)")

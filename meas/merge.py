@@ -10,7 +10,8 @@ from meas.wavefile import DataError
 CONVERSION = 5e-6
 FULL_SCALE = 1.6
 CODES = 32768
-GAIN = {True: 6.4, False: 0.8}
+LOW_GAIN = 6.4
+HIGH_GAIN = 0.8
 RANGE_RATIO = 8
 T_DRIVE = 4096
 T_USE = 3840
@@ -85,6 +86,12 @@ def merged_output(merged, range_low):
     return merged / np.where(range_low, 1, RANGE_RATIO) * FULL_SCALE / CODES
 
 
+def signed_errors(vin, merged, range_low):
+    """Each merged sample's error against the input, in percent of its range's full scale."""
+    gain = np.where(range_low, LOW_GAIN, HIGH_GAIN)
+    return 100 * (merged_output(merged, range_low) + gain * vin) / FULL_SCALE
+
+
 def score(instants, vin, merged, range_low, steps):
     low = np.asarray(range_low).astype(bool)
     since = since_step(instants, steps)
@@ -92,8 +99,7 @@ def score(instants, vin, merged, range_low, steps):
     if np.count_nonzero(scored) < MIN_SCORED:
         raise DataError(f"{np.count_nonzero(scored)} scored samples, at least {MIN_SCORED} needed")
 
-    gain = np.where(low, GAIN[True], GAIN[False])
-    errors = 100 * np.abs(merged_output(merged, low) + gain * vin) / FULL_SCALE
+    errors = np.abs(signed_errors(vin, merged, low))
     misrouted = ~low & (since >= ROUTE_AFTER) & (np.abs(vin) < LOW_SPAN)
     errors[misrouted] = 100.0
 
