@@ -10,6 +10,10 @@ PYTHON ?= python3
 
 STIMULI := build/stimuli/merge.spice build/stimuli/thd.spice
 
+# drawn blocks, one magic script each; opamp.tcl is the cell they place
+BLOCKS := $(filter-out opamp,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
+
 .PHONY: all netlists stimuli cosim layout plots sim test unit signoff offsets budget crossed logic flow clean
 
 all: netlists stimuli layout cosim
@@ -20,7 +24,7 @@ stimuli: $(STIMULI)
 
 cosim: build/cosim/channel_logic.vvp
 
-layout: build/layout/pga_low.gds
+layout: $(LAYOUTS)
 
 # the datasheet's pictures, redrawn by hand after a layout change or a new run;
 # RUN names the signoff folder of the run that the datasheet quotes
@@ -46,12 +50,13 @@ build/cosim/channel_logic.vvp: benches/channel_logic.sv rtl/merge_ctrl.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ $^
 
-# magic exits 0 after a script error, so a gds left from an earlier run is removed first
-build/layout/pga_low.gds: layout/pga_low.tcl
+# magic exits 0 after a script error, so the views left from an earlier run are removed first
+build/layout/%.gds: layout/%.tcl layout/opamp.tcl
 	@mkdir -p build/layout
-	@rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/pga_low.tcl </dev/null >build/layout/pga_low.log 2>&1 || (cat build/layout/pga_low.log; exit 1)
-	@test -s $@ || (echo "magic wrote no layout"; tail -20 build/layout/pga_low.log; exit 1)
+	@rm -f $@ build/layout/$*.lef
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/$*.tcl </dev/null >build/layout/$*.log 2>&1 || (cat build/layout/$*.log; exit 1)
+	@test -s $@ || (echo "magic wrote no layout for $*"; tail -20 build/layout/$*.log; exit 1)
+	@test -s build/layout/$*.lef || (echo "magic wrote no lef for $*"; tail -20 build/layout/$*.log; exit 1)
 
 doc/pga_low_layout.png: build/layout/pga_low.gds doc/plot_layout.py
 	$(PYTHON) doc/plot_layout.py $< $@
