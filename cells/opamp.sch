@@ -22,43 +22,43 @@ C {lab_pin.sym} 980 0 0 0 {name=l10 lab=pbias}
 C {lab_pin.sym} 1020 30 0 1 {name=l11 lab=pbias}
 C {lab_pin.sym} 1020 0 0 1 {name=l12 lab=vdd}
 T {pfet diode, L=4 clears the substrate-current bin near L=2} 1040 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 0 0 0 {name=M5 L=4 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.0036 nrs=0.0036 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 0 0 0 {name=M5 L=4 W=84 nf=2 ad=12.18 as=24.36 pd=84.58 ps=169.16 nrd=0.0035 nrs=0.0035 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 1380 0 0 0 {name=l14 lab=pbias}
 C {lab_pin.sym} 1420 30 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 1420 0 0 1 {name=l16 lab=vdd}
 T {tail 16x MB3, 40 uA: slew at ss_cold} 1440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 0 0 0 {name=M1 L=4 W=400 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38 nrd=0.0007 nrs=0.0007 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 0 0 0 {name=M1 L=4 W=400 nf=8 ad=58 as=72.5 pd=402.32 ps=502.9 nrd=0.0007 nrs=0.0007 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 1 {name=l17 lab=n1}
 C {lab_pin.sym} 1780 0 0 0 {name=l18 lab=inn}
 C {lab_pin.sym} 1820 -30 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 1820 0 0 1 {name=l20 lab=tail}
 T {input, weak inversion, area for flicker} 1840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 0 0 0 {name=M2 L=4 W=400 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38 nrd=0.0007 nrs=0.0007 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 0 0 0 {name=M2 L=4 W=400 nf=8 ad=58 as=72.5 pd=402.32 ps=502.9 nrd=0.0007 nrs=0.0007 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2220 30 0 1 {name=l21 lab=out1}
 C {lab_pin.sym} 2180 0 0 0 {name=l22 lab=inp}
 C {lab_pin.sym} 2220 -30 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 2220 0 0 1 {name=l24 lab=tail}
 T {input, matched to M1} 2240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 300 0 0 {name=M3 L=4 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0.0036 nrs=0.0036 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 300 0 0 {name=M3 L=4 W=80 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 nrd=0.0036 nrs=0.0036 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 270 0 1 {name=l25 lab=n1}
 C {lab_pin.sym} 180 300 0 0 {name=l26 lab=n1}
 C {lab_pin.sym} 220 330 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 220 300 0 1 {name=l28 lab=vss}
 T {mirror load, long for low flicker and gm} 240 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 300 0 0 {name=M4 L=4 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0.0036 nrs=0.0036 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 300 0 0 {name=M4 L=4 W=80 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 nrd=0.0036 nrs=0.0036 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l29 lab=out1}
 C {lab_pin.sym} 580 300 0 0 {name=l30 lab=n1}
 C {lab_pin.sym} 620 330 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 620 300 0 1 {name=l32 lab=vss}
 T {mirror load, matched to M3} 640 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 300 0 0 {name=M6 L=1 W=180 nf=9 ad=29 as=29 pd=202.9 ps=202.9 nrd=0.0016 nrs=0.0016 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 300 0 0 {name=M6 L=1 W=180 nf=4 ad=26.1 as=39.15 pd=181.16 ps=271.74 nrd=0.0016 nrs=0.0016 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 1 {name=l33 lab=out}
 C {lab_pin.sym} 980 300 0 0 {name=l34 lab=out1}
 C {lab_pin.sym} 1020 330 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 1020 300 0 1 {name=l36 lab=vss}
 T {second stage, Vgs near M4's for low offset} 1040 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 300 0 0 {name=M7 L=4 W=350 nf=70 ad=50.75 as=52.2 pd=370.3 ps=380.88 nrd=0.0008 nrs=0.0008 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 300 0 0 {name=M7 L=4 W=364 nf=7 ad=60.32 as=60.32 pd=418.32 ps=418.32 nrd=0.0008 nrs=0.0008 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 270 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1380 300 0 0 {name=l38 lab=pbias}
 C {lab_pin.sym} 1420 330 0 1 {name=l39 lab=out}

@@ -166,16 +166,26 @@ proc draw_opamp {} {
     select top cell
     delete
 
-    # vertical tracks
-    set vdd 1.8
-    set tail 2.64
-    set inn 3.84
-    set pbias 8.68
-    set out1 86.82
-    set n1 88.02
+    # lanes on metal3
+    set ibias_lane 1.6
+    set pbias_lane 32.0
+    set out1_lane 33.0
+    set n1_lane 34.0
+    set tail_lane 35.0
+    set inp_lane 40.0
+    set nz_x 91.0
     set out 99.5
+    set inn 3.84
 
-    # substrate ring and strips
+    # tracks on metal2 across the lower half
+    set vdd_track 6.65
+    set out_track 20.0
+    set vss_track 32.45
+    set tail_low 40.0
+    set out1_low 43.0
+    set n1_low 46.0
+
+    # substrate ring and the strips around the resistor band
     tap p 0 0 118 0.41
     tap p 0 118.95 118 119.36
     tap p 0 0 0.41 119.36
@@ -183,167 +193,174 @@ proc draw_opamp {} {
     tapmetal 0 0 118 0.41
     tapmetal 0 0 0.41 119.36
     tapmetal 117.59 0 118 119.36
-    tap p 0 28.9 118 29.31
-    tap p 0 51.85 118 52.26
-    tap p 0 59.45 118 59.86
+    tap p 0 52.15 118 52.56
+    tap p 0 59.75 118 60.16
 
-    # vdd well
-    rect nwell 1.2 1.2 101 28.44
-    tap n 1.53 1.53 100.67 1.94
-    tap n 1.53 27.7 100.67 28.11
-    tapmetal 1.53 1.53 100.67 1.94
-
-    # bias diode, tail and output source, all in 5 um fingers so that the ratios to MB3 hold
-    mos M7d pfet 3.5 5.4 5 4 22
-    mos M7c pfet 3.5 11.8 5 4 22
-    mos M7b pfet 3.5 18.1 5 4 22
-    set x [mos MB3 pfet 3.5 24.5 5 4 1]
-    set x [mos M5 pfet [expr {$x + 1.2}] 24.5 5 4 16]
-    mos M7a pfet [expr {$x + 0.8}] 24.5 5 4 4
-
-    # pbias straps filling the channels between facing rows
-    rect metal1 [stripe M7d 0] 8.1 98.85 9.1
-    rect metal1 [stripe M7b 0] 20.8 98.85 21.8
-    vertical metal1 98.65 8.1 21.8 0.4
-    bridge MB3 1 -1
-    vertical metal1 $pbias 21.3 35.61 0.3
-
-    foreach {name y} {M7d 5.4 M7c 11.8 M7b 18.1} {
-        tie $name [alternate 0 22] [expr {$y + 1.25}]
-        horizontal metal2 [expr {$y + 1.25}] [expr {$vdd - 0.3}] [expr {[stripe $name 22] + 0.16}] 1
-        via1 $vdd [expr {$y + 1.25}]
-        tie $name [alternate 1 21] [expr {$y - 1.25}]
-        horizontal metal2 [expr {$y - 1.25}] [expr {[stripe $name 1] - 0.16}] [expr {$out + 0.3}] 1
-        via1 $out [expr {$y - 1.25}]
-    }
-    tie MB3 0 25.75
-    tie M5 [alternate 0 16] 25.75
-    tie M7a {0 2 4} 25.75
-    horizontal metal2 25.75 [expr {$vdd - 0.3}] [expr {[stripe M7a 4] + 0.16}] 1
-    via1 $vdd 25.75
-    tie M5 [alternate 1 15] 23.25
-    horizontal metal2 23.25 [expr {$tail - 0.3}] [expr {[stripe M5 15] + 0.16}] 1
-    via1 $tail 23.25
-    tie M7a {1 3} 23.25
-    horizontal metal2 23.25 [expr {[stripe M7a 1] - 0.16}] [expr {$out + 0.3}] 1
-    via1 $out 23.25
-    vertical metal1 $vdd 1.6 25.91
-    horizontal metal2 6.65 0 $vdd 1
-
-    # bias current mirror
-    mos MB2 nfet 3.5 34.45 3 2 1
-    mos MB1 nfet 9.3 34.45 3 2 4
-    gate 1 MB2 MB1
-    bridge MB1 {1 3} 1
-    tie MB2 0 33.95
-    tie MB1 {0 2 4} 33.95
-    tie MB2 1 35.45
-    horizontal metal2 35.45 [expr {[stripe MB2 1] - 0.16}] [expr {$pbias + 0.16}]
-    via1 $pbias 35.45
-
-    # mirror load, dummies at the ends
-    set x 19.55
-    foreach {name nf} {DM1 1 M3a 2 M4a 2 M4b 2 M3b 2 DM2 1} {
-        set x [expr {[mos $name nfet $x 39.95 20 4 $nf] + 0.8}]
-    }
+    # mirror load M3 M4 | M4 M3 and the second stage, with substrate strips
+    # between them: every diffusion must lie within 15 um of a tap
+    set x [mos M3a nfet 2.0 30.5 40 4 1]
+    set x [mos M4a nfet [expr {$x + 0.8}] 30.5 40 4 1]
+    tap p [expr {$x + 0.7}] 0 [expr {$x + 1.11}] 50.5
+    set x [mos M4b nfet [expr {$x + 1.81}] 30.5 40 4 1]
+    set x [mos M3b nfet [expr {$x + 0.8}] 30.5 40 4 1]
+    tap p [expr {$x + 0.7}] 0 [expr {$x + 1.11}] 50.5
+    mos M6 nfet [expr {$x + 1.81}] 28.0 45 1 4
     gate 1 M3a M3b
+    gate 1 M6
     bridge M3a 1 1
     bridge M3b 1 1
-    foreach name {DM1 DM2} {
-        shorted $name -1
-        tie $name {0 1} 33.95
-    }
-    foreach name {M3a M4a M4b M3b} {tie $name {0 2} 33.95}
-    tie M4a 1 39.95
-    tie M4b 1 39.95
-    horizontal metal2 39.95 [expr {[stripe M4a 1] - 0.16}] [expr {$out1 + 0.3}]
-    via1 $out1 39.95
+    foreach name {M3a M4a M4b M3b} {tie $name 0 $vss_track}
+    tie M6 {0 2 4} $vss_track
+    tie M3a 1 $n1_low
+    tie M3b 1 $n1_low
+    tie M4a 1 $out1_low
+    tie M4b 1 $out1_low
+    tie M6 {1 3} $out_track
+    rect metal2 0 30.45 [expr {[stripe M6 4] + 0.16}] 34.45
+    via1 0.205 $vss_track
 
-    set x [stripe M3b 1]
-    vertical metal1 $x 50.25 51.61 0.4
-    via1 $x 51.45
-    horizontal metal2 51.45 [expr {$x - 0.16}] [expr {$n1 + 0.3}]
-    via1 $n1 51.45
+    # second stage gate to out1, past the right of M6
+    set stub [expr {[stripe M6 4] + 0.7}]
+    rect metal1 [expr {[stripe M6 4] - 0.2}] [edge M6 1 0.2] [expr {$stub + 0.2}] [edge M6 1 0.45]
+    vertical metal1 $stub [expr {$out1_low - 0.2}] [edge M6 1 0.45] 0.4
+    via1 $stub $out1_low
 
-    # second stage
-    mos M6 nfet 69.69 39.95 20 1 9
-    gate 1 M6
-    rect metal1 [stripe M6 8] 50.15 [expr {$out1 + 0.3}] 50.4
-    tie M6 [alternate 1 9] 45.95
-    horizontal metal2 45.95 [expr {[stripe M6 1] - 0.16}] [expr {$out + 0.25}]
-    via1 $out 45.95
+    # vdd well: bias diode, tail and output source on one bottom edge, so
+    # that a single strap carries pbias to every gate; n strips between groups
+    set left [expr {[stripe M6 4] + 2.5}]
+    set x [mos MB3 pfet [expr {$left + 1.5}] 7.0 5 4 1]
+    set x [mos M5 pfet [expr {$x + 0.8}] 25.5 42 4 2]
+    tap n [expr {$x + 0.7}] 1.53 [expr {$x + 1.11}] 51.36
+    set x [mos M7a pfet [expr {$x + 1.81}] 27.25 45.5 4 4]
+    tap n [expr {$x + 0.7}] 1.53 [expr {$x + 1.11}] 51.36
+    set x [mos M7b pfet [expr {$x + 1.81}] 27.25 45.5 4 4]
+    set right [expr {$x + 1.11}]
+    rect nwell $left 1.2 [expr {$right + 0.33}] 51.69
+    tap n [expr {$left + 0.33}] 1.53 $right 1.94
+    tap n [expr {$left + 0.33}] 50.95 $right 51.36
+    tap n [expr {$left + 0.33}] 1.53 [expr {$left + 0.74}] 51.36
+    tap n [expr {$right - 0.41}] 1.53 $right 51.36
+    tapmetal [expr {$left + 0.33}] 1.53 $right 1.94
+    tapmetal [expr {$left + 0.33}] 50.95 $right 51.36
+    tapmetal [expr {$right - 0.41}] 1.53 $right 51.36
+    via1 [expr {$right - 0.205}] $vdd_track
+    gate -1 MB3 M7b
+    bridge MB3 1 -1
+    tie MB3 0 $vdd_track
+    tie M5 {0 2} $vdd_track
+    tie M7a {0 2 4} $vdd_track
+    tie M7b {0 2 4} $vdd_track
+    tie M5 1 $tail_low
+    tie M7a {1 3} $out_track
+    tie M7b {1 3} $out_track
+    horizontal metal2 $vdd_track 0 $right 1
 
-    # vss, the second stage on its own strap so that its current stays out of the mirror sources
-    horizontal metal2 33.95 0 69.1 1
-    horizontal metal2 30.95 0 [expr {[stripe M6 8] + 0.16}] 1
-    tie M6 [alternate 0 8] 30.95
-    rect metal2 0 30.45 1 34.45
-    via1 0.205 32.45
-    foreach x {19.15 68.94} {
-        via1 $x 33.95
-        vertical metal1 $x 28.9 33.95 0.4
-        tapmetal [expr {$x - 0.3}] 28.9 [expr {$x + 0.3}] 29.31
-    }
+    # pbias from MB2 down its lane to the strap
+    set strap [expr {([edge MB3 -1 0.2] + [edge MB3 -1 0.45]) / 2.0}]
+    rect metal1 [expr {$pbias_lane - 0.16}] [edge MB3 -1 0.45] [expr {[stripe MB3 0] + 0.1}] [edge MB3 -1 0.2]
+    via1 $pbias_lane $strap
+    via2 $pbias_lane $strap
 
-    # nulling resistor
+    # bias mirror in the resistor band
+    mos MB1 nfet 3.0 56.15 3 2 4
+    mos MB2 nfet 13.25 56.15 3 2 1
+    gate 1 MB1 MB2
+    bridge MB1 {1 3} 1
+    tie MB1 {0 2 4} 55.25
+    tie MB2 0 55.25
+    horizontal metal2 55.25 2.04 [expr {[stripe MB2 0] + 0.16}]
+    via1 2.2 55.25
+    vertical metal1 2.2 52.2 55.41 0.4
+    tapmetal 1.8 52.15 2.6 52.56
+    tie MB1 {1 3} 57.0
+    horizontal metal2 57.0 [expr {$ibias_lane - 0.2}] [expr {[stripe MB1 3] + 0.16}]
+    tie MB2 1 56.15
+    horizontal metal2 56.15 [expr {[stripe MB2 1] - 0.16}] [expr {$pbias_lane + 0.2}]
+
+    # nulling resistor, out1 at its left head and nz at its right
     box 0um 0um 0um 0um
     magic::gencell sky130::sky130_fd_pr__res_high_po_5p73 RZ l 35 guard 0
     select cell RZ
     rotate 90
-    center RZ 66 55.85
-    horizontal metal1 55.85 85.4 [expr {$out1 - 0.2}] 0.8
-    via1 47.5 55.85
-    horizontal metal2 55.85 47.34 91.6
+    center RZ 62.0 56.15
+    via1 43.5 54.0
+    horizontal metal2 54.0 [expr {$out1_lane - 0.2}] 43.66
+    via1 80.5 57.9
+    horizontal metal2 57.9 80.34 [expr {$nz_x + 0.2}]
 
-    # input pair well on tail
-    rect nwell 1.2 60.45 89.46 118.33
-    tap n 1.53 60.78 89.13 61.19
-    tap n 1.53 117.59 89.13 118
-    tap n 1.53 60.78 1.94 118
-    tap n 88.72 60.78 89.13 118
-    tap n 1.53 89.185 89.13 89.595
-    tapmetal 1.53 60.78 1.94 118
-    tapmetal 1.53 60.78 [expr {$tail + 0.3}] 61.19
-
-    # input pair, cross-coupled, gates contacted towards the other row
-    set line(inn) 90.19
-    set line(inp) 88.59
-    foreach {side y names nets} {-1 104.09 {DPU1 M1a M2a DPU2} {inn inp} 1 74.69 {DPL1 M2b M1b DPL2} {inp inn}} {
-        set x 4.94
-        foreach name $names nf {1 8 8 1} {
-            set x [expr {[mos $name pfet $x $y 25 4 $nf] + 0.8}]
+    # input pair well on tail, with n strips between the groups
+    set x 2.74
+    set groups {}
+    foreach name {DA M1a M2a M2b M1b DB} nf {1 4 4 4 4 1} {
+        if {$name in {M2a M2b M1b}} {
+            tap n [expr {$x - 0.1}] 61.08 [expr {$x + 0.31}] 118
+            set x [expr {$x + 1.01}]
         }
-        shorted [lindex $names 0] [expr {-$side}]
-        shorted [lindex $names 3] [expr {-$side}]
-        foreach name $names {tie $name [alternate 0 [lindex $device($name) 4]] $y}
-        horizontal metal2 $y [expr {$tail - 0.3}] [expr {[stripe [lindex $names 3] 1] + 0.16}] 1
-        via1 $tail $y
-
-        foreach name [lrange $names 1 2] net $nets {
-            gate $side $name
-            set x [expr {[lindex $device($name) 0] + 5 * $side}]
-            vertical metal1 $x [edge $name $side 0.3] [expr {$line($net) + 0.16 * $side}] 0.4
-            via1 $x $line($net)
-
-            if {$net eq "inn"} {
-                lassign [list [expr {$y + 7}] $n1] drain track
-            } else {
-                lassign [list [expr {$y - 7}] $out1] drain track
-            }
-            tie $name [alternate 1 7] $drain
-            horizontal metal2 $drain [expr {[stripe $name 1] - 0.16}] [expr {$track + 0.3}] 1
-            via1 $track $drain
-        }
+        set x [expr {[mos $name pfet $x 89.54 50 4 $nf] + 0.8}]
     }
-    vertical metal1 $tail 23.09 104.25
-    vertical metal1 $out1 39.79 97.25
-    vertical metal1 $n1 51.29 111.25
+    set right [expr {$x + 0.2}]
+    rect nwell 1.2 60.75 [expr {$right + 0.74}] 118.33
+    tap n 1.53 61.08 [expr {$right + 0.41}] 61.49
+    tap n 1.53 117.59 [expr {$right + 0.41}] 118
+    tap n 1.53 61.08 1.94 118
+    tap n $right 61.08 [expr {$right + 0.41}] 118
+    tapmetal 1.53 61.08 1.94 118
+    tapmetal 1.53 61.08 [expr {$right + 0.41}] 61.49
 
-    # gate lines between the rows
-    horizontal metal2 $line(inn) [expr {$inn - 0.3}] 68.195
-    horizontal metal2 $line(inp) 0 58.195
-    via1 $inn $line(inn)
-    vertical metal1 $inn 90.03 119.36
+    foreach name {DA DB} {
+        shorted $name -1
+        tie $name {0 1} 104.0
+    }
+    foreach name {M1a M2a M2b M1b} {tie $name {0 2 4} 104.0}
+    tie M1a {1 3} 97.0
+    tie M1b {1 3} 97.0
+    tie M2a {1 3} 80.0
+    tie M2b {1 3} 80.0
+    horizontal metal2 104.0 1.58 [expr {[stripe DB 1] + 0.16}] 1
+    via1 1.735 104.0
+    horizontal metal2 97.0 [expr {[stripe M1a 1] - 0.16}] [expr {[stripe M1b 3] + 0.16}] 1
+    horizontal metal2 80.0 [expr {min($out1_lane - 0.2, [stripe M2a 1] - 0.16)}] [expr {[stripe M2b 3] + 0.16}] 1
+
+    # inverting input on the top straps of the outer groups
+    gate 1 M1a
+    gate 1 M1b
+    foreach name {M1a M1b} {
+        set x [lindex $device($name) 0]
+        vertical metal1 $x [edge $name 1 0.2] 116.46 0.4
+        via1 $x 116.3
+    }
+    horizontal metal2 116.3 [expr {$inn - 0.5}] [expr {[lindex $device(M1b) 0] + 0.16}]
+    vertical metal2 $inn 116.05 119.36 1
+
+    # non-inverting input on the bottom strap of the inner groups
+    gate -1 M2a M2b
+    vertical metal1 $inp_lane 63.3 [edge M2a -1 0.2] 0.4
+    via1 $inp_lane 63.5
+    via2 $inp_lane 63.5
+    vertical metal3 $inp_lane 63.3 88.79
+    via2 $inp_lane 88.59
+    horizontal metal2 88.59 0 [expr {$inp_lane + 0.2}]
+
+    # lanes
+    vertical metal3 $ibias_lane 36.05 57.2
+    via2 $ibias_lane 36.25
+    via2 $ibias_lane 57.0
+    vertical metal3 $pbias_lane [expr {$strap - 0.2}] 56.35
+    via2 $pbias_lane 56.15
+    vertical metal3 $out1_lane [expr {$out1_low - 0.2}] 80.2
+    via2 $out1_lane $out1_low
+    via2 $out1_lane 54.0
+    via2 $out1_lane 80.0
+    vertical metal3 $n1_lane [expr {$n1_low - 0.2}] 97.2
+    via2 $n1_lane $n1_low
+    via2 $n1_lane 97.0
+    vertical metal3 $tail_lane [expr {$tail_low - 0.2}] 104.2
+    via2 $tail_lane $tail_low
+    via2 $tail_lane 104.0
+    horizontal metal2 $tail_low [expr {$tail_lane - 0.2}] [expr {[stripe M5 1] + 0.16}] 1
+    horizontal metal2 $out1_low [expr {[stripe M4a 1] - 0.16}] [expr {$out1_lane + 0.2}]
+    horizontal metal2 $n1_low [expr {[stripe M3a 1] - 0.16}] [expr {$n1_lane + 0.2}]
+    horizontal metal2 $out_track [expr {[stripe M6 1] - 0.16}] [expr {$out + 0.3}] 1
 
     # miller capacitor, four units on one bottom plate
     foreach name {CC1 CC2 CC3 CC4} y {35.95 59.45 82.95 106.45} {
@@ -356,32 +373,27 @@ proc draw_opamp {} {
         rect metal4 99.93 [expr {$y + 10}] 109.93 [expr {$y + 13.5}]
     }
 
-    # top plates to nz, kept 1.34 um from the capacitor edge
-    rect metal4 91 56.15 94 56.75
-    rect metal3 91 55.55 91.6 56.75
-    via3 91.3 56.45
-    via2 91.3 55.85
+    # top plates to nz, kept clear of the capacitor edge
+    rect metal4 [expr {$nz_x - 0.3}] 57.6 94.5 58.2
+    via3 $nz_x 57.9
+    via2 $nz_x 57.9
 
-    # output, under the capacitor, with the bottom plate taken down between two units
+    # output under the capacitor, its bottom plate taken down between two units
     vertical metal1 $out 3.99 119.36
+    via1 $out $out_track
     via2 $out 47.7
     via1 $out 47.1
     vertical metal2 $out 46.94 47.9 0.4
 
     # pins, labelled in the block
-    via1 $inn 118.95
     via1 $out 118.95
-    set x [lindex $device(MB2) 0]
-    via1 $x [edge MB2 1 0.325]
-    horizontal metal2 36.25 0 [expr {$x + 0.16}]
     rect metal2 0 88.34 1 88.84
     rect metal2 [expr {$inn - 0.5}] 118.56 [expr {$inn + 0.5}] 119.36
     rect metal2 [expr {$out - 0.5}] 118.56 [expr {$out + 0.5}] 119.36
-    rect metal2 0 36 1 36.5
+    rect metal2 0 36 [expr {$ibias_lane + 0.2}] 36.5
     rect metal2 0 6.15 1 7.15
     rect metal2 0 30.45 1 34.45
 
     select clear
     units $units
 }
-
