@@ -26,37 +26,37 @@ C {lab_pin.sym} 1400 -30 0 0 {name=l12 lab=nr}
 C {lab_pin.sym} 1400 30 0 0 {name=l13 lab=vss}
 C {lab_pin.sym} 1380 0 0 0 {name=l14 lab=vss}
 T {core resistor unit, 3.2 kOhm} 1440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 0 0 0 {name=MP1 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 0 0 0 {name=MP1 L=4 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 1780 0 0 0 {name=l16 lab=pb}
 C {lab_pin.sym} 1820 30 0 1 {name=l17 lab=nb}
 C {lab_pin.sym} 1820 0 0 1 {name=l18 lab=vdd}
 T {core mirror, L=4 keeps clear of the pfet substrate-current bin} 1840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 0 0 0 {name=MP2 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 0 0 0 {name=MP2 L=4 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 2180 0 0 0 {name=l20 lab=pb}
 C {lab_pin.sym} 2220 30 0 1 {name=l21 lab=pb}
 C {lab_pin.sym} 2220 0 0 1 {name=l22 lab=vdd}
 T {core diode, equal to MP1} 2240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 300 0 0 {name=MO1 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 300 0 0 {name=MO1 L=4 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 270 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 180 300 0 0 {name=l24 lab=pb}
 C {lab_pin.sym} 220 330 0 1 {name=l25 lab=ib_high}
 C {lab_pin.sym} 220 300 0 1 {name=l26 lab=vdd}
 T {10 uA to the high PGA} 240 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 300 0 0 {name=MO2 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 300 0 0 {name=MO2 L=4 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 580 300 0 0 {name=l28 lab=pb}
 C {lab_pin.sym} 620 330 0 1 {name=l29 lab=ib_low}
 C {lab_pin.sym} 620 300 0 1 {name=l30 lab=vdd}
 T {10 uA to the low PGA} 640 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 300 0 0 {name=MO3 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 300 0 0 {name=MO3 L=4 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 980 300 0 0 {name=l32 lab=pb}
 C {lab_pin.sym} 1020 330 0 1 {name=l33 lab=ib_f1}
 C {lab_pin.sym} 1020 300 0 1 {name=l34 lab=vdd}
 T {10 uA to F1} 1040 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 300 0 0 {name=MO4 L=4 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0.0097 nrs=0.0097 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 300 0 0 {name=MO4 L=4 W=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 nrd=0.0097 nrs=0.0097 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 270 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 1380 300 0 0 {name=l36 lab=pb}
 C {lab_pin.sym} 1420 330 0 1 {name=l37 lab=ib_f2}
@@ -92,30 +92,7 @@ C {lab_pin.sym} 980 600 0 0 {name=l56 lab=st}
 C {lab_pin.sym} 1020 630 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 1020 600 0 1 {name=l58 lab=vss}
 T {start-up kick, off while running} 1040 640 0 0 0.2 0.2 {}
-C {capa.sym} 1400 600 0 0 {name=CW1 value=5f m=1}
-C {lab_pin.sym} 1400 570 0 1 {name=l59 lab=nb}
-C {lab_pin.sym} 1400 630 0 1 {name=l60 lab=vss}
-T {wire-load estimate} 1440 640 0 0 0.2 0.2 {}
-C {capa.sym} 1800 600 0 0 {name=CW2 value=10f m=1}
-C {lab_pin.sym} 1800 570 0 1 {name=l61 lab=pb}
-C {lab_pin.sym} 1800 630 0 1 {name=l62 lab=vss}
-T {wire-load estimate} 1840 640 0 0 0.2 0.2 {}
-C {capa.sym} 2200 600 0 0 {name=CW3 value=20f m=1}
-C {lab_pin.sym} 2200 570 0 1 {name=l63 lab=ib_high}
-C {lab_pin.sym} 2200 630 0 1 {name=l64 lab=vss}
-T {wire-load estimate} 2240 640 0 0 0.2 0.2 {}
-C {capa.sym} 200 900 0 0 {name=CW4 value=20f m=1}
-C {lab_pin.sym} 200 870 0 1 {name=l65 lab=ib_low}
-C {lab_pin.sym} 200 930 0 1 {name=l66 lab=vss}
-T {wire-load estimate} 240 940 0 0 0.2 0.2 {}
-C {capa.sym} 600 900 0 0 {name=CW5 value=20f m=1}
-C {lab_pin.sym} 600 870 0 1 {name=l67 lab=ib_f1}
-C {lab_pin.sym} 600 930 0 1 {name=l68 lab=vss}
-T {wire-load estimate} 640 940 0 0 0.2 0.2 {}
-C {capa.sym} 1000 900 0 0 {name=CW6 value=20f m=1}
-C {lab_pin.sym} 1000 870 0 1 {name=l69 lab=ib_f2}
-C {lab_pin.sym} 1000 930 0 1 {name=l70 lab=vss}
-T {wire-load estimate} 1040 940 0 0 0.2 0.2 {}
+T {MP1, MP2 and MO1 to MO4 are drawn in one row of equal 10 um fingers, so that MO4's 30 um matches the 20 um devices} 1400 600 0 0 0.2 0.2 {}
 C {iopin.sym} 0 0 0 0 {name=p1 lab=ib_high}
 C {iopin.sym} 0 40 0 0 {name=p2 lab=ib_low}
 C {iopin.sym} 0 80 0 0 {name=p3 lab=ib_f1}
