@@ -82,18 +82,19 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 700 200 0 0 {name=RFB8 L=70 model=res_high
 C {lab_pin.sym} 700 170 0 0 {name=l_RFB8_p lab=rfb_7}
 C {lab_pin.sym} 700 230 0 0 {name=l_RFB8_m lab=fb}
 C {lab_pin.sym} 680 200 0 0 {name=l_RFB8_b lab=vss}
-C {capa.sym} 1200 0 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1200 -30 0 0 {name=l_CW1_p lab=sum}
-C {lab_pin.sym} 1200 30 0 0 {name=l_CW1_m lab=vss}
-T {wire-load estimate, summing node} 1220 -10 0 0 0.2 0.2 {}
-C {capa.sym} 1350 0 0 0 {name=CW2 m=1 value=30f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1350 -30 0 0 {name=l_CW2_p lab=fb}
-C {lab_pin.sym} 1350 30 0 0 {name=l_CW2_m lab=vss}
-T {wire-load estimate, feedback run} 1370 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 800 200 0 0 {name=RDUM1 L=70 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 800 170 0 0 {name=l_RDUM1_p lab=vss}
+C {lab_pin.sym} 800 230 0 0 {name=l_RDUM1_m lab=vss}
+C {lab_pin.sym} 780 200 0 0 {name=l_RDUM1_b lab=vss}
+T {dummy units at the row ends, shorted} 790 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 900 200 0 0 {name=RDUM2 L=70 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 900 170 0 0 {name=l_RDUM2_p lab=vss}
+C {lab_pin.sym} 900 230 0 0 {name=l_RDUM2_m lab=vss}
+C {lab_pin.sym} 880 200 0 0 {name=l_RDUM2_b lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=CFB1 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 170 0 0 {name=l_CFB1_t lab=sum}
 C {lab_pin.sym} 1200 230 0 0 {name=l_CFB1_b lab=fb}
-T {C_FB_H: 16 cap units, 4 times C_FB_L, so both ranges share one time constant} 1220 250 0 0 0.2 0.2 {}
+T {C_FB_H: 16 cap units, 4 times C_FB_L, so both ranges share one time constant. W and L follow cap_side in layout/pga_high.tcl} 1220 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 200 0 0 {name=CFB2 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 170 0 0 {name=l_CFB2_t lab=sum}
 C {lab_pin.sym} 1300 230 0 0 {name=l_CFB2_b lab=fb}
