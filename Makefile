@@ -31,9 +31,9 @@ layout: $(LAYOUTS)
 RUN ?= build/signoff/nevrange
 
 plots: doc/pga_low_layout.png
-	$(PYTHON) doc/plot_runs.py merge $(RUN)/spec/merge/tt doc/merge_error.png
-	$(PYTHON) doc/plot_runs.py thd $(RUN)/spec/thd/tt doc/thd_spectrum.png
-	$(PYTHON) doc/plot_runs.py noise $(RUN)/spec/dr/tt doc/noise_spectrum.png
+	$(PYTHON) doc/plot_runs.py merge doc/merge_error.png $(RUN)/spec/merge/tt
+	$(PYTHON) doc/plot_runs.py thd doc/thd_spectrum.png $(RUN)/spec/thd/tt $(RUN)/spec/thd_nohold/tt
+	$(PYTHON) doc/plot_runs.py noise doc/noise_spectrum.png $(RUN)/spec/dr/tt
 
 build/stimuli/%.spice: benches/stimuli.py
 	@mkdir -p build/stimuli

@@ -13,7 +13,7 @@ vpreset preset_src 0 0
 .include $ROOT/spice/sample_hold.spice
 .include $ROOT/spice/nevrange.spice
 
-vhold xdut.xhold.hold 0 2.5
+vhold xdut.xhold.hold 0 dc 2.5 ac 0
 
 .control
 set num_threads=1
@@ -25,18 +25,18 @@ let guard_mv = 1e3 * (v(xdut.guard) - 2.5)
 set leak_pos = "$&leak"
 set guard_pos = "$&guard_mv"
 
-* currents of the devices on the hold node (f2's gate draws none in this kit's model)
-show m.xdut.xhold.xsw1.xm5.msky130_fd_pr__pfet_g5v0d10v5 : id ibd ibs
-show m.xdut.xhold.xf2.xm2.msky130_fd_pr__pfet_g5v0d10v5 : id ibd ibs
-show c.xdut.xhold.xhold.c1 : i
-
 alter vsrc dc = 0.6
 op
 let leak = i(vhold)
 let guard_mv = 1e3 * (v(xdut.guard) - 2.5)
 set leak_neg = "$&leak"
 set guard_neg = "$&guard_mv"
-show m.xdut.xhold.xsw1.xm5.msky130_fd_pr__pfet_g5v0d10v5 : id ibd ibs
+
+* hold capacitance, with everything else on the node
+alter vhold ac = 1
+ac lin 1 100k 100k
+let c_hold = abs(imag(i(vhold))) / (2 * pi * 100e3)
+let c_hold_pf = 1e12 * c_hold
 
 let leak_pos_fa = 1e15 * $leak_pos
 let leak_neg_fa = 1e15 * $leak_neg
@@ -44,11 +44,12 @@ let worst = abs(leak_pos_fa)
 if abs(leak_neg_fa) > worst
   let worst = abs(leak_neg_fa)
 end
-let mv_per_s = 1e3 * worst * 1e-15 / 20.06e-12
+let mv_per_s = 1e3 * worst * 1e-15 / c_hold
 echo "leak_pos_fa = $&leak_pos_fa"
 echo "leak_neg_fa = $&leak_neg_fa"
 echo "guard_pos_mv = $guard_pos"
 echo "guard_neg_mv = $guard_neg"
+echo "c_hold_pf = $&c_hold_pf"
 echo "mv_per_s = $&mv_per_s"
 .endc
 .end

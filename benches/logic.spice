@@ -22,10 +22,11 @@ acode_in [qh15 qh14 qh13 qh12 qh11 qh10 qh9 qh8 qh7 qh6 qh5 qh4 qh3 qh2 qh1 qh0
 acontrol [dclk drst_n dsampler dh15 dh14 dh13 dh12 dh11 dh10 dh9 dh8 dh7 dh6 dh5 dh4 dh3 dh2 dh1 dh0
 + dl15 dl14 dl13 dl12 dl11 dl10 dl9 dl8 dl7 dl6 dl5 dl4 dl3 dl2 dl1 dl0]
 + [dtrack dpreset ddrive] channel_logic
-* the outputs leave 25 ns after the clock, longer than the 20 ns step limit, so
-* that d_cosim never cuts a step short: a cut step could be retried from before
-* a time that icarus had already passed, which the shim reports as an error
-.model channel_logic d_cosim delay=25n simulation="ivlng" sim_args=["$ROOT/build/cosim/channel_logic.vvp"]
+* the outputs leave 50 ns after the clock, longer than the 45 ns step limit of
+* the decks, so that d_cosim never cuts a step short: a cut step could be retried
+* from before a time that icarus had already passed, which the shim reports as an
+* error. the later switch edges only make the first sample after a change stricter
+.model channel_logic d_cosim delay=50n simulation="ivlng" sim_args=["$ROOT/build/cosim/channel_logic.vvp"]
 
 * switch controls, through the fixture's 1 kohm
 aswitch_out [dtrack dpreset ddrive] [track_src preset_src drive_src] switch_level

@@ -9,7 +9,7 @@ nevrange merge staircase under merge_ctrl
 .include $ROOT/spice/nevrange.spice
 
 .save v(src) v(ain) v(vcm) v(clk) v(samp_high) v(samp_low) v(track) v(drive) v(xdut.sum_low) v(xdut.xhold.hold)
-.tran 20n {stop_time}
+.tran 45n {stop_time}
 
 .control
 set num_threads=1

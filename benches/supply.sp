@@ -10,8 +10,9 @@ vpreset preset_src 0 0
 .include $ROOT/spice/sample_hold.spice
 .include $ROOT/spice/nevrange.spice
 
-.option savecurrents
-.save i(vdd) @m.xdut.xhigh.xamp.xmb3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xhigh.xamp.xm5.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xhigh.xamp.xm7.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xhold.xf1.xmb3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xhold.xf1.xm5.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xhold.xf1.xm7.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xhold.xf2.xmb3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xhold.xf2.xm5.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xhold.xf2.xm7.msky130_fd_pr__pfet_g5v0d10v5[id]
+* every block is extracted and renumbered, so the current is taken from the
+* supply pin alone; the opamp bench gives each op-amp's own
+.save i(vdd)
 .tran 20n 100u
 
 .control
@@ -20,20 +21,5 @@ run
 meas tran supply avg i(vdd) from=50u to=100u > /dev/null
 let current_ma = -supply * 1e3
 echo "current_ma = $&current_ma"
-
-* op-amps that stay schematic, from the pfets on their vdd pins
-* the extracted low pga renames its devices, so its op-amp is not probed here
-let amp_high_current = @m.xdut.xhigh.xamp.xmb3.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xhigh.xamp.xm5.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xhigh.xamp.xm7.msky130_fd_pr__pfet_g5v0d10v5[id]
-meas tran amp_high avg amp_high_current from=50u to=100u > /dev/null
-let amp_high_ua = abs(amp_high) * 1e6
-echo "amp_high_ua = $&amp_high_ua"
-let amp_f1_current = @m.xdut.xhold.xf1.xmb3.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xhold.xf1.xm5.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xhold.xf1.xm7.msky130_fd_pr__pfet_g5v0d10v5[id]
-meas tran amp_f1 avg amp_f1_current from=50u to=100u > /dev/null
-let amp_f1_ua = abs(amp_f1) * 1e6
-echo "amp_f1_ua = $&amp_f1_ua"
-let amp_f2_current = @m.xdut.xhold.xf2.xmb3.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xhold.xf2.xm5.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xhold.xf2.xm7.msky130_fd_pr__pfet_g5v0d10v5[id]
-meas tran amp_f2 avg amp_f2_current from=50u to=100u > /dev/null
-let amp_f2_ua = abs(amp_f2) * 1e6
-echo "amp_f2_ua = $&amp_f2_ua"
 .endc
 .end

@@ -167,16 +167,16 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 900 0 0 0 {name=RDUM2 L=70 model=res_high_
 C {lab_pin.sym} 900 -30 0 0 {name=l_RDUM2_p lab=vss}
 C {lab_pin.sym} 900 30 0 0 {name=l_RDUM2_m lab=vss}
 C {lab_pin.sym} 880 0 0 0 {name=l_RDUM2_b lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 200 0 0 {name=CFB1 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 200 0 0 {name=CFB1 model=cap_mim_m3_1 W=27.82 L=27.82 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3400 170 0 0 {name=l_CFB1_t lab=sum}
 C {lab_pin.sym} 3400 230 0 0 {name=l_CFB1_b lab=fb}
-T {C_FB_L: 4 cap units of 1.65 pF, bottom plate on fb, pole 187 kHz with 32 units} 3420 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3550 200 0 0 {name=CFB2 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
+T {C_FB_L: 4 cap units of 27.82 um, bottom plate on fb. The unit is 4.7 % smaller in area than a C_FB_H unit, so the low pole meets the high one once the op-amp bandwidth term of the larger noise gain is counted. W and L follow cap_side in layout/pga_low.tcl} 3420 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3550 200 0 0 {name=CFB2 model=cap_mim_m3_1 W=27.82 L=27.82 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3550 170 0 0 {name=l_CFB2_t lab=sum}
 C {lab_pin.sym} 3550 230 0 0 {name=l_CFB2_b lab=fb}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 200 0 0 {name=CFB3 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 200 0 0 {name=CFB3 model=cap_mim_m3_1 W=27.82 L=27.82 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3700 170 0 0 {name=l_CFB3_t lab=sum}
 C {lab_pin.sym} 3700 230 0 0 {name=l_CFB3_b lab=fb}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3850 200 0 0 {name=CFB4 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3850 200 0 0 {name=CFB4 model=cap_mim_m3_1 W=27.82 L=27.82 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3850 170 0 0 {name=l_CFB4_t lab=sum}
 C {lab_pin.sym} 3850 230 0 0 {name=l_CFB4_b lab=fb}

@@ -1,6 +1,7 @@
 """Datasheet curves from the folders of a signoff run.
 
-python3 doc/plot_runs.py merge|thd|noise RUN_FOLDER PNG
+python3 doc/plot_runs.py merge|noise PNG RUN_FOLDER
+python3 doc/plot_runs.py thd PNG HOLD_FOLDER NOHOLD_FOLDER
 """
 
 import os
@@ -35,9 +36,9 @@ def merge_error(folder, axes):
     axes.legend()
 
 
-def thd_spectrum(folder, axes):
-    hold = wavefile.read(os.path.join(folder, "thd_hold.txt"))
-    nohold = thd.without_suffix(wavefile.read(os.path.join(folder, "thd_nohold.txt")), "_nohold")
+def thd_spectrum(hold_folder, nohold_folder, axes):
+    hold = wavefile.read(os.path.join(hold_folder, "thd_hold.txt"))
+    nohold = wavefile.read(os.path.join(nohold_folder, "thd_nohold.txt"))
     for wave, label, offset in ((nohold, "without the hold", -0.15), (hold, "hold engaged", 0.15)):
         samples = thd.output_samples(wave)
         power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
@@ -62,12 +63,12 @@ def noise_spectrum(folder, axes):
     axes.legend()
 
 
-def main(kind, folder, png):
+def main(kind, png, *folders):
     figure, axes = plt.subplots(figsize=SIZE)
-    {"merge": merge_error, "thd": thd_spectrum, "noise": noise_spectrum}[kind](folder, axes)
+    {"merge": merge_error, "thd": thd_spectrum, "noise": noise_spectrum}[kind](*folders, axes)
     axes.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
-    figure.savefig(png, dpi=100, metadata={"Source": f"doc/plot_runs.py {kind} {folder}"})
+    figure.savefig(png, dpi=100, metadata={"Source": f"doc/plot_runs.py {kind} {' '.join(folders)}"})
 
 
 if __name__ == "__main__":

@@ -158,6 +158,48 @@ proc ring {x0 y0 x1 y1} {
 }
 
 
+# resistor rows of the PGAs: unit i at x = i * pitch, heads at +-track
+proc unit_x {i} { return [expr {$i * $::pitch}] }
+
+proc head {i side track} {
+    via1 [unit_x $i] [expr {$side eq "top" ? $track : -$track}]
+}
+
+# piece of track on metal2 between two units
+proc track {x0 x1 y} {
+    horizontal metal2 $y [expr {min($x0, $x1) - 0.5}] [expr {max($x0, $x1) + 0.5}] 1
+}
+
+# series connections alternate between the channels below and above the row
+proc string_wire {units side track} {
+    set previous {}
+    foreach i $units {
+        if {$previous ne {}} {
+            head $previous $side $track
+            head $i $side $track
+            track [unit_x $previous] [unit_x $i] [expr {$side eq "top" ? $track : -$track}]
+            set side [expr {$side eq "top" ? "bottom" : "top"}]
+        }
+        set previous $i
+    }
+}
+
+# feedback capacitor arrays: column k of a MIM array centred at cap_x, as the
+# kit's generator spaces it, gives the top plate and, on its right, the metal4
+# strip that joins the bottom plates
+proc cap_half_width {columns side} {
+    expr {($columns * ($side + 1.86) + ($columns - 1) * 1.2) / 2.0}
+}
+
+proc cap_half_height {rows side} {
+    expr {($rows * ($side + 0.4) + ($rows - 1) * 1.2) / 2.0 + 0.6}
+}
+
+proc cap_column {k} {
+    set left [expr {$::cap_x - $::cap_half_width + $k * ($::cap_side + 3.06)}]
+    return [list [expr {$left + $::cap_side / 2.0 + 0.2}] [expr {$left + $::cap_side + 1.6}]]
+}
+
 proc draw_opamp {} {
     global device
     set units [lindex [units] 0]

@@ -8,38 +8,6 @@ source [file join [file dirname [info script]] opamp.tcl]
 
 cellname rename (UNNAMED) pga_high
 
-proc unit_x {i} { return [expr {$i * $::pitch}] }
-
-proc head {i side track} {
-    via1 [unit_x $i] [expr {$side eq "top" ? $track : -$track}]
-}
-
-# piece of track on metal2 between two units
-proc track {x0 x1 y} {
-    horizontal metal2 $y [expr {min($x0, $x1) - 0.5}] [expr {max($x0, $x1) + 0.5}] 1
-}
-
-# series connections alternate between the channels below and above the row
-proc string_wire {units side track} {
-    set previous {}
-    foreach i $units {
-        if {$previous ne {}} {
-            head $previous $side $track
-            head $i $side $track
-            track [unit_x $previous] [unit_x $i] [expr {$side eq "top" ? $track : -$track}]
-            set side [expr {$side eq "top" ? "bottom" : "top"}]
-        }
-        set previous $i
-    }
-}
-
-# column k of the MIM array, as the kit's generator spaces it: the top plate
-# and, on its right, the metal4 strip that joins the bottom plates
-proc cap_column {k} {
-    set left [expr {$::cap_x - $::cap_half_width + $k * ($::cap_side + 3.06)}]
-    return [list [expr {$left + $::cap_side / 2.0 + 0.2}] [expr {$left + $::cap_side + 1.6}]]
-}
-
 draw_opamp
 load pga_high
 
@@ -57,8 +25,8 @@ set sum_x -4.5
 set amp_x -8.34
 set amp_y -167.36
 set columns 4
-set cap_half_width [expr {($columns * ($cap_side + 1.86) + ($columns - 1) * 1.2) / 2.0}]
-set cap_half_height [expr {($columns * ($cap_side + 0.4) + ($columns - 1) * 1.2) / 2.0 + 0.6}]
+set cap_half_width [cap_half_width $columns $cap_side]
+set cap_half_height [cap_half_height $columns $cap_side]
 set cap_x [expr {$amp_x + 122.34 + $cap_half_width}]
 set cap_y [expr {$sum_line - 1.4 - $cap_half_height}]
 set cap_bottom_line [expr {$cap_y - $cap_half_height - 1.4}]

@@ -1,41 +1,19 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pga_low.tcl
 # writes build/layout/pga_low.gds; units are microns
 
+# side of the C_FB_L unit, which W and L in cells/rnet_low.sch must follow
+set cap_side 27.82
+
 source [file join [file dirname [info script]] opamp.tcl]
 
 cellname rename (UNNAMED) pga_low
-
-proc unit_x {i} { return [expr {$i * $::pitch}] }
-
-proc head {i side track} {
-    via1 [unit_x $i] [expr {$side eq "top" ? $track : -$track}]
-}
-
-# piece of track on metal2 between two units
-proc track {x0 x1 y} {
-    horizontal metal2 $y [expr {min($x0, $x1) - 0.5}] [expr {max($x0, $x1) + 0.5}] 1
-}
-
-# series connections alternate between the channels below and above the row
-proc string_wire {units side track} {
-    set previous {}
-    foreach i $units {
-        if {$previous ne {}} {
-            head $previous $side $track
-            head $i $side $track
-            track [unit_x $previous] [unit_x $i] [expr {$side eq "top" ? $track : -$track}]
-            set side [expr {$side eq "top" ? "bottom" : "top"}]
-        }
-        set previous $i
-    }
-}
 
 draw_opamp
 load pga_low
 
 # floor plan: the row of units centred on y = 0 with metal2 tracks in the
 # channels above and below it, the op-amp below its left end, C_FB_L beside
-# the op-amp
+# the op-amp with its top plates joined on the line of sum
 set pitch 7.0
 set last 38
 set pad 37.02
@@ -44,11 +22,15 @@ set outer 43.0
 set fb_track 45.5
 set sum_line -46.5
 set sum_x -4.5
-set fb_x 271.0
 set amp_x -8.34
 set amp_y -167.36
-set cap_x 145.0
-set cap_y -80.0
+set columns 2
+set cap_half_width [cap_half_width $columns $cap_side]
+set cap_half_height [cap_half_height $columns $cap_side]
+set cap_x [expr {$amp_x + 122.34 + $cap_half_width}]
+set cap_y [expr {$sum_line - 1.4 - $cap_half_height}]
+set cap_bottom_line [expr {$cap_y - $cap_half_height - 1.4}]
+set fb_x [expr {$cap_x + $cap_half_width + 2.5}]
 set ring_left -14.0
 set ring_right 275.0
 set ring_top 48.5
@@ -58,7 +40,7 @@ place opamp $amp_x $amp_y
 
 # resistor array
 # one row of 39 equal units: a dummy at each end, R_IN_L on five units placed
-# symmetrically about the centre unit and R_FB_L on the other 32, so both
+# symmetrically about the centre one and R_FB_L on the other 32, so both
 # strings share the row's centroid
 set input_units {33 26 19 12 5}
 set dummies [list 0 $last]
@@ -94,45 +76,46 @@ foreach i $dummies {
 
 # C_FB_L
 # the generator joins the units of each column only, so the top plates (sum)
-# are joined above the units and the bottom plates (fb) below them
-set cap [generate sky130_fd_pr__cap_mim_m3_1 w 28.5 l 28.5 nx 2 ny 2]
+# are joined above the array and the bottom plates (fb) below it
+set cap [generate sky130_fd_pr__cap_mim_m3_1 w $cap_side l $cap_side nx $columns ny $columns]
 place $cap $cap_x $cap_y
-foreach x {-16.51 15.05} {
-    vertical metal4 [expr {$cap_x + $x}] [expr {$cap_y + 30.0}] [expr {$cap_y + 32.0}] 0.52
+set top_edge [expr {$cap_y + $cap_half_height}]
+set bottom_edge [expr {$cap_y - $cap_half_height}]
+for {set k 0} {$k < $columns} {incr k} {
+    lassign [cap_column $k] plate strip
+    vertical metal4 $plate [expr {$top_edge - 0.1}] [expr {$sum_line + 0.5}] 0.52
+    vertical metal4 $strip [expr {$cap_bottom_line - 0.5}] [expr {$bottom_edge + 0.1}] 0.52
 }
-horizontal metal4 [expr {$cap_y + 31.5}] [expr {$cap_x - 16.77}] [expr {$cap_x + 15.31}] 1
-foreach x {-0.87 30.7} {
-    vertical metal4 [expr {$cap_x + $x}] [expr {$cap_y - 32.0}] [expr {$cap_y - 30.0}] 0.52
-}
-horizontal metal4 [expr {$cap_y - 31.5}] [expr {$cap_x - 1.12}] [expr {$cap_x + 30.96}] 1
+lassign [cap_column 0] first_plate first_strip
+lassign [cap_column [expr {$columns - 1}]] last_plate last_strip
+horizontal metal4 $sum_line [expr {$first_plate - 0.26}] [expr {$last_plate + 0.26}] 1
+horizontal metal4 $cap_bottom_line [expr {$first_strip - 0.26}] [expr {$last_strip + 0.26}] 1
 
 # sum: tops of units 1 and 5, down the left of the row to the op-amp's
-# inverting input, and across to the top plates
+# inverting input, and across above the op-amp to the top plates
 head 1 top $outer
 head 5 top $outer
 track $sum_x [unit_x 5] $outer
 vertical metal2 $sum_x [expr {$amp_y + 118.56}] [expr {$outer + 0.5}] 1
-set x [expr {$cap_x + 8.0}]
-track $sum_x $x $sum_line
-vertical metal4 $x [expr {$cap_y + 31.5}] [expr {$sum_line + 0.5}] 1
-square metal3 $x $sum_line 0.5
-via2 $x $sum_line
-via3 $x $sum_line
+track $sum_x $first_plate $sum_line
+square metal3 $first_plate $sum_line 0.5
+via2 $first_plate $sum_line
+via3 $first_plate $sum_line
 
-# fb: top of unit 37, down the right of the row on metal3 to the bottom plates
+# fb: top of unit 37, back across above the row on metal3 and down the right
+# of the array to the bottom plates
 set x [unit_x 37]
 head 37 top $outer
 vertical metal2 $x [expr {$outer - 0.5}] [expr {$fb_track + 0.5}] 1
 via2 $x $fb_track
-horizontal metal3 $fb_track [expr {$x - 0.5}] [expr {$fb_x + 0.5}] 1
-vertical metal3 $fb_x [expr {$cap_y - 32.0}] [expr {$fb_track + 0.5}] 1
-set x [expr {$cap_x + 28.0}]
-horizontal metal3 [expr {$cap_y - 31.5}] [expr {$x - 0.5}] [expr {$fb_x + 0.5}] 1
-via3 $x [expr {$cap_y - 31.5}]
+horizontal metal3 $fb_track [expr {$fb_x - 0.5}] [expr {$x + 0.5}] 1
+vertical metal3 $fb_x [expr {$cap_bottom_line - 0.5}] [expr {$fb_track + 0.5}] 1
+horizontal metal3 $cap_bottom_line [expr {$last_strip - 0.5}] [expr {$fb_x + 0.5}] 1
+via3 $last_strip $cap_bottom_line
 
 # ain: bottom of unit 33 out to the right edge
 head 33 bottom $outer
-track [unit_x 33] $ring_right [expr {-$outer}]
+track [unit_x 33] [expr {$ring_right - 0.5}] [expr {-$outer}]
 
 ring $ring_left $ring_bottom $ring_right $ring_top
 

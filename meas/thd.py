@@ -68,30 +68,27 @@ def nonlinear_mv(wave):
     return 1e3 * np.ptp(residual)
 
 
-def without_suffix(wave, suffix, shared=("time", "clk")):
-    """The second channel's columns under the first channel's names."""
-    renamed = {}
-    for key, values in wave.items():
-        if key in shared:
-            renamed[key] = values
-        elif key.endswith(suffix):
-            renamed[key[:-len(suffix)]] = values
-        else:
-            raise DataError(f"column {key} is not one of the channel with the suffix {suffix}")
-    return renamed
-
-
-def measure(folder):
+def measure_hold(folder):
     hold = wavefile.read(os.path.join(folder, "thd_hold.txt"))
-    nohold = without_suffix(wavefile.read(os.path.join(folder, "thd_nohold.txt")), "_nohold")
     return {
         "hold_dbc": thd_dbc(output_samples(hold)),
-        "nohold_dbc": thd_dbc(output_samples(nohold)),
         "held_hold_dbc": thd_dbc(held_samples(hold)),
-        "held_nohold_dbc": thd_dbc(held_samples(nohold)),
         "sum_low_nonlin_mv": nonlinear_mv(hold),
     }
 
 
+def measure_nohold(folder):
+    nohold = wavefile.read(os.path.join(folder, "thd_nohold.txt"))
+    return {
+        "nohold_dbc": thd_dbc(output_samples(nohold)),
+        "held_nohold_dbc": thd_dbc(held_samples(nohold)),
+    }
+
+
+MEASURES = {"hold": measure_hold, "nohold": measure_nohold}
+
 if __name__ == "__main__":
-    sys.exit(wavefile.main(measure))
+    if len(sys.argv) != 2 or sys.argv[1] not in MEASURES:
+        print("usage: thd.py hold|nohold", file=sys.stderr)
+        sys.exit(2)
+    sys.exit(wavefile.main(MEASURES[sys.argv[1]]))

@@ -35,9 +35,9 @@ def write(path, columns):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def run_script(name, folder):
+def run_script(name, folder, *arguments):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, os.path.join(ROOT, "meas", name)],
+    return subprocess.run([sys.executable, os.path.join(ROOT, "meas", name), *arguments],
                           capture_output=True, text=True, env=env, cwd=ROOT)
 
 

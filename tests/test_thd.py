@@ -66,66 +66,82 @@ def record(second, third, held=(-70, -75)):
             "v(vcm)": vcm, "v(drive)": drive, "v(sum_low)": sum_low, "v(ain)": ain}
 
 
-def write_nohold(path, wave):
-    shared = ("time", "v(clk)")
-    write(path, {key if key in shared else key.replace(")", "_nohold)"): values for key, values in wave.items()})
+def nohold_record(second, third, held=(-70, -75)):
+    wave = record(second, third, held)
+    return {key: wave[key] for key in ("time", "v(clk)", "v(out_high)", "v(samp_high)", "v(vcm)", "v(ain)")}
 
 
-def run(folder):
-    return run_script("thd.py", folder)
+def run(folder, mode="hold"):
+    return run_script("thd.py", folder, mode)
 
 
-def test_nohold_record_under_the_first_channel_names_fails(tmp_path):
-    write(tmp_path / "thd_hold.txt", record(-90, -95))
-    write(tmp_path / "thd_nohold.txt", record(-60, -70))
-    assert_fails(run(tmp_path))
-
-
-def test_suffix_is_taken_off_each_column():
-    wave = thd.without_suffix({"time": 1, "clk": 2, "ain_nohold": 3, "sum_low_nohold": 4}, "_nohold")
-    assert wave == {"time": 1, "clk": 2, "ain": 3, "sum_low": 4}
-
-
-def test_end_to_end_hold_and_nohold_in_both_orders(tmp_path):
+def test_hold_record_in_both_orders(tmp_path):
     write(tmp_path / "thd_hold.txt", record(-90, -95, held=(-75, -80)))
-    write_nohold(tmp_path / "thd_nohold.txt", record(-60, -70, held=(-50, -55)))
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
+    assert set(values) == {"hold_dbc", "held_hold_dbc", "sum_low_nonlin_mv"}
     assert values["hold_dbc"] == pytest.approx(expected(-90, -95), abs=0.2)
-    assert values["nohold_dbc"] == pytest.approx(expected(-60, -70), abs=0.2)
     assert values["held_hold_dbc"] == pytest.approx(expected(-75, -80), abs=0.2)
+
+    write(tmp_path / "thd_hold.txt", record(-75, -80, held=(-90, -95)))
+    values = figures(run(tmp_path).stdout)
+    assert values["hold_dbc"] == pytest.approx(expected(-75, -80), abs=0.2)
+    assert values["held_hold_dbc"] == pytest.approx(expected(-90, -95), abs=0.2)
+
+
+def test_nohold_record_in_both_orders(tmp_path):
+    write(tmp_path / "thd_nohold.txt", nohold_record(-60, -70, held=(-50, -55)))
+    result = run(tmp_path, "nohold")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert set(values) == {"nohold_dbc", "held_nohold_dbc"}
+    assert values["nohold_dbc"] == pytest.approx(expected(-60, -70), abs=0.2)
     assert values["held_nohold_dbc"] == pytest.approx(expected(-50, -55), abs=0.2)
 
-    write(tmp_path / "thd_hold.txt", record(-60, -70, held=(-50, -55)))
-    write_nohold(tmp_path / "thd_nohold.txt", record(-90, -95, held=(-75, -80)))
-    values = figures(run(tmp_path).stdout)
-    assert values["hold_dbc"] == pytest.approx(expected(-60, -70), abs=0.2)
-    assert values["nohold_dbc"] == pytest.approx(expected(-90, -95), abs=0.2)
-    assert values["held_hold_dbc"] == pytest.approx(expected(-50, -55), abs=0.2)
-    assert values["held_nohold_dbc"] == pytest.approx(expected(-75, -80), abs=0.2)
+    write(tmp_path / "thd_nohold.txt", nohold_record(-50, -55, held=(-60, -70)))
+    values = figures(run(tmp_path, "nohold").stdout)
+    assert values["nohold_dbc"] == pytest.approx(expected(-50, -55), abs=0.2)
+    assert values["held_nohold_dbc"] == pytest.approx(expected(-60, -70), abs=0.2)
+
+
+def test_each_mode_reads_its_own_record(tmp_path):
+    write(tmp_path / "thd_hold.txt", record(-90, -95))
+    assert_fails(run(tmp_path, "nohold"))
+    (tmp_path / "thd_hold.txt").unlink()
+    write(tmp_path / "thd_nohold.txt", nohold_record(-60, -70))
+    assert_fails(run(tmp_path, "hold"))
+
+
+@pytest.mark.parametrize("arguments", [(), ("both",), ("hold", "nohold")])
+def test_mode_must_be_named(tmp_path, arguments):
+    write(tmp_path / "thd_hold.txt", record(-90, -95))
+    assert_fails(run_script("thd.py", tmp_path, *arguments))
+
+
+def test_nohold_record_without_the_sampler_fails(tmp_path):
+    wave = nohold_record(-60, -70)
+    del wave["v(samp_high)"]
+    write(tmp_path / "thd_nohold.txt", wave)
+    assert_fails(run(tmp_path, "nohold"))
 
 
 @pytest.mark.parametrize("output, held", [((-95, -100), (-80, -85)), ((-80, -85), (-95, -100))])
 def test_output_and_held_value_are_kept_apart(tmp_path, output, held):
     write(tmp_path / "thd_hold.txt", record(*output, held=held))
-    write_nohold(tmp_path / "thd_nohold.txt", record(*output, held=held))
     values = figures(run(tmp_path).stdout)
     assert values["hold_dbc"] == pytest.approx(expected(*output), abs=0.2)
     assert values["held_hold_dbc"] == pytest.approx(expected(*held), abs=0.2)
 
 
 def test_output_is_read_before_the_falling_edge(tmp_path):
-    write(tmp_path / "thd_hold.txt", record(-90, -95))
-    write_nohold(tmp_path / "thd_nohold.txt", record(-90, -95))
-    values = figures(run(tmp_path).stdout)
-    assert values["hold_dbc"] == pytest.approx(expected(-90, -95), abs=0.2)
+    write(tmp_path / "thd_nohold.txt", nohold_record(-90, -95))
+    values = figures(run(tmp_path, "nohold").stdout)
     assert values["nohold_dbc"] == pytest.approx(expected(-90, -95), abs=0.2)
 
 
 def test_nonlinear_part_of_sum_low(tmp_path):
     write(tmp_path / "thd_hold.txt", record(-90, -95))
-    write_nohold(tmp_path / "thd_nohold.txt", record(-90, -95))
     values = figures(run(tmp_path).stdout)
     # a 1 mV step riding on a linear term, seen only while driving
     assert 0.6 < values["sum_low_nonlin_mv"] < 1.2
@@ -135,9 +151,7 @@ def test_no_drive_fails(tmp_path):
     hold = record(-90, -95)
     hold["v(drive)"] = np.zeros_like(hold["time"])
     write(tmp_path / "thd_hold.txt", hold)
-    write_nohold(tmp_path / "thd_nohold.txt", record(-90, -95))
-    result = run(tmp_path)
-    assert_fails(result)
+    assert_fails(run(tmp_path))
 
 
 @pytest.mark.parametrize("column", ["v(out_high)", "v(samp_high)", "v(clk)"])
@@ -145,29 +159,23 @@ def test_missing_column_fails(tmp_path, column):
     hold = record(-90, -95)
     del hold[column]
     write(tmp_path / "thd_hold.txt", hold)
-    write_nohold(tmp_path / "thd_nohold.txt", record(-90, -95))
-    result = run(tmp_path)
-    assert_fails(result)
+    assert_fails(run(tmp_path))
 
 
 def test_missing_file_fails(tmp_path):
-    write(tmp_path / "thd_hold.txt", record(-90, -95))
-    result = run(tmp_path)
-    assert_fails(result)
+    assert_fails(run(tmp_path))
+    assert_fails(run(tmp_path, "nohold"))
 
 
 def test_short_record_fails(tmp_path):
     short = {name: values[:1500] for name, values in record(-90, -95).items()}
     short["time"] = short["time"] * 0.5
     write(tmp_path / "thd_hold.txt", short)
-    write_nohold(tmp_path / "thd_nohold.txt", record(-90, -95))
-    result = run(tmp_path)
-    assert_fails(result)
+    assert_fails(run(tmp_path))
 
 
-def test_garbled_file_fails(tmp_path):
-    write_nohold(tmp_path / "thd_nohold.txt", record(-90, -95))
+@pytest.mark.parametrize("mode, name", [("hold", "thd_hold.txt"), ("nohold", "thd_nohold.txt")])
+def test_garbled_file_fails(tmp_path, mode, name):
     with open(os.path.join(ROOT, "tests", "cases", "garbled.txt")) as handle:
-        (tmp_path / "thd_hold.txt").write_text(handle.read())
-    result = run(tmp_path)
-    assert_fails(result)
+        (tmp_path / name).write_text(handle.read())
+    assert_fails(run(tmp_path, mode))
