@@ -38,7 +38,7 @@ def read_parameters(path):
             except ValueError:
                 raise BudgetError(f"{path}:{number}: {fields[1]} is no number") from None
     for name in ("r_in_high", "r_fb_high", "c_fb_high", "r_in_low", "r_fb_low", "c_fb_low", "a0_high", "a0_low",
-                 "gbw_high", "gbw_low", "r_drive", "offset_f1", "offset_f2", "droop_rate"):
+                 "gbw_high", "gbw_low", "pole_high", "pole_low", "r_drive", "offset_f1", "offset_f2", "droop_rate"):
         if name not in params:
             raise BudgetError(f"{path}: no {name}")
     return params
@@ -62,35 +62,24 @@ def matched_r_fb_low(params):
     return 0.5 * (low + high)
 
 
-def time_constant(params, name):
-    r_in, r_fb = params[f"r_in_{name}"], params[f"r_fb_{name}"]
-    return r_fb * params[f"c_fb_{name}"] + (r_in + r_fb) / r_in / (2 * math.pi * params[f"gbw_{name}"])
-
-
-def matched_c_fb_low(params):
-    """C_FB_L that gives the low range the high range's time constant."""
-    bandwidth_part = time_constant(dict(params, c_fb_low=0.0), "low")
-    return (time_constant(params, "high") - bandwidth_part) / params["r_fb_low"]
-
-
 def variants(params, mismatch_pct, offset_mv, offset_mean_mv):
     """Each contribution alone, on a channel with every other one removed, then all together."""
     ideal = dict(params, offset_high=0.0, offset_low=0.0, offset_f1=0.0, offset_f2=0.0, droop_rate=0.0,
                  r_drive=1e-3, noise_adc=0.0, noise_high_ain=0.0, noise_low_ain=0.0)
     ideal["r_fb_low"] = matched_r_fb_low(params)
-    ideal["c_fb_low"] = matched_c_fb_low(ideal)
+    ideal["pole_low"] = params["pole_high"]
     gain = dict(ideal, r_fb_low=ideal["r_fb_low"] * (1 + mismatch_pct / 100))
     offset = dict(ideal, offset_low=offset_mv * 1e-3)
     offset_mean = dict(ideal, offset_low=offset_mean_mv * 1e-3)
     residual = dict(ideal, **{name: params[name] for name in ("r_drive", "offset_f1", "offset_f2", "droop_rate")})
-    pole = dict(ideal, c_fb_low=params["c_fb_low"] * ideal["r_fb_low"] / params["r_fb_low"])
-    combined = dict(residual, r_fb_low=gain["r_fb_low"], offset_low=offset["offset_low"], c_fb_low=pole["c_fb_low"])
+    pole = dict(ideal, pole_low=params["pole_low"])
+    combined = dict(residual, r_fb_low=gain["r_fb_low"], offset_low=offset["offset_low"], pole_low=pole["pole_low"])
     return [("none, the record's floor (16-bit quantization)", ideal, 1),
             (f"gain mismatch alone, {mismatch_pct:+.3f} %", gain, 1),
             (f"offset mismatch alone, {offset_mv:+.2f} mV", offset, 1),
             (f"offset mismatch alone, {offset_mean_mv:+.2f} mV", offset_mean, 1),
             ("residual nonlinear current alone (F2 and SW2, follower offsets, droop)", residual, 1),
-            ("pole mismatch alone (each range's time constant)", pole, 1),
+            ("pole mismatch alone (each range's pole from the channel)", pole, 1),
             ("none, with the hold gated off", ideal, 0),
             ("all of the above", combined, 1),
             ("all of the above, with the hold gated off", combined, 0)]

@@ -119,8 +119,11 @@ def sampled_noise(values, temperature):
         if not 0.5 < ratio < 1.15:
             raise DataError(f"{name} range: the switch resistor gives {switch:.3g} uV at the held node, "
                             f"{ratio:.2f} of kT/C")
+        # the adc's own input noise already holds its sampling noise, so the
+        # channel's sampled noise leaves the stand-in's kT/C out and prints it apart
         result[f"ktc_{name}_uv"] = switch
-        result[f"sampled_{name}_uv"] = held / gain
+        result[f"sampled_{name}_uv"] = quiet / gain
+        result[f"sampled_{name}_with_ktc_uv"] = held / gain
     return result
 
 
@@ -234,6 +237,8 @@ def measure(folder):
         **dynamic_range(model),
         "sampled_high_uv": sampled["sampled_high_uv"],
         "sampled_low_uv": sampled["sampled_low_uv"],
+        "sampled_high_with_ktc_uv": sampled["sampled_high_with_ktc_uv"],
+        "sampled_low_with_ktc_uv": sampled["sampled_low_with_ktc_uv"],
         "model_high_uv": model["model_high_uv"],
         "model_low_uv": model["model_low_uv"],
         "ron_high_ohm": switch["ron_high_ohm"],
@@ -258,6 +263,8 @@ def main():
     print("sampled noise estimated by .noise over the whole band at each stand-in's held node while tracking")
     print("each stand-in's switch was a resistor equal to its on-resistance at this corner's operating point "
           "(ron_*_ohm), whose thermal noise gives the kT/C on 10 pF (ktc_*_uv at the held node)")
+    print("sampled_*_uv leave that kT/C out, because the ADC's 45 uV already holds its own sampling noise, "
+          "and are what the model and the dynamic ranges use; sampled_*_with_ktc_uv count it")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -9,7 +9,6 @@ vtrack track_src 0 0
 vdrive drive_src 0 {vdd_logic * driving}
 vpreset preset_src 0 0
 .include $ROOT/benches/channel.spice
-.include $ROOT/spice/pga_high.spice
 .include $ROOT/spice/sample_hold.spice
 .include $ROOT/spice/nevrange.spice
 
@@ -33,7 +32,7 @@ let offset_low = x[0] - y_low[0] / gain_low
 print gain_high gain_low offset_high offset_low
 
 * poles, from ain to each output with the input at vcm
-ac dec 50 1k 10meg
+ac dec 200 1k 2meg
 let mag_high = abs(v(out_high) / v(ain))
 let mag_low = abs(v(out_low) / v(ain))
 let half_high = mag_high[0] / sqrt(2)

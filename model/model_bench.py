@@ -13,6 +13,7 @@ from meas.wavefile import DataError
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "model", "nevrange_model.sv")
 LEVELS_TOP = os.path.join(ROOT, "model", "levels_tb.sv")
+POLES_TOP = os.path.join(ROOT, "model", "poles_tb.sv")
 BLOCKS_DECK = os.path.join(ROOT, "model", "blocks.sp")
 CHANNEL_DECK = os.path.join(ROOT, "model", "channel.sp")
 
@@ -29,6 +30,14 @@ R_SOURCE = 50.0
 R_FILTER = 1e3
 LINEAR_INPUT = 1e-3
 ADC_NOISE = 45e-6
+
+# each range's pole in the model, from its phase lag behind ain for a small sine
+# well below the pole, over whole periods once the start has died away
+MODEL_STEP = 100e-9
+POLE_FREQUENCY = 50e3
+POLE_AMPLITUDE = 0.02
+POLE_SETTLE = 5
+POLE_PERIODS = 20
 
 BLOCK_FIGURES = ("r_in_high", "r_in_low", "r_fb_high", "r_fb_low", "c_fb_high", "c_fb_low", "gbw_high",
                  "gbw_low", "r_track", "r_drive", "offset_f1", "offset_f2")
@@ -129,6 +138,8 @@ def parameters(blocks, sweep, channel):
             raise BenchError(f"the {name} op-amp's open-loop gain is not positive")
         params[f"offset_{name}"] = -vid[2] * (1 + 1 / ratio)
     params["out_max"], params["out_min"] = swing(sweep["out_low_rel"])
+    for name in RANGES:
+        params[f"pole_{name}"] = channel[f"pole_{name}"]
     leakage = max(channel["leakage_top"], channel["leakage_bottom"], key=abs)
     params["c_hold"] = channel["c_hold"]
     params["droop_rate"] = leakage / channel["c_hold"]
@@ -138,10 +149,48 @@ def parameters(blocks, sweep, channel):
     return params
 
 
-def model_pole(params, name):
-    r_in, r_fb = params[f"r_in_{name}"], params[f"r_fb_{name}"]
-    tau = r_fb * params[f"c_fb_{name}"] + (r_in + r_fb) / r_in / (2 * math.pi * params[f"gbw_{name}"])
-    return 1 / (2 * math.pi * tau)
+def read_wave(text, samples):
+    """ain, out_high and out_low of the poles bench, one row a model step."""
+    rows = []
+    for line in text.splitlines():
+        if not line.startswith("wave"):
+            continue
+        words = line.split()
+        try:
+            row = [float(word) for word in words[1:]]
+        except ValueError:
+            raise BenchError(f"garbled wave line: {line!r}") from None
+        if len(row) != 3 or not all(math.isfinite(value) for value in row):
+            raise BenchError(f"garbled wave line: {line!r}")
+        rows.append(row)
+    if len(rows) != samples:
+        raise BenchError(f"the poles bench gave {len(rows)} rows, expected {samples}")
+    return np.array(rows).T
+
+
+def phase(signal, frequency, step):
+    """Phase of a sine at frequency, fitted with its mean over the record."""
+    time = step * np.arange(len(signal))
+    basis = np.column_stack([np.sin(2 * math.pi * frequency * time), np.cos(2 * math.pi * frequency * time),
+                             np.ones_like(time)])
+    (sine, cosine, _), *_ = np.linalg.lstsq(basis, signal, rcond=None)
+    if math.hypot(sine, cosine) == 0:
+        raise BenchError("no sine in the record")
+    return math.atan2(cosine, sine)
+
+
+def response_pole(ain, out, frequency, step):
+    """First-order pole of an inverting range from the output's lag behind ain."""
+    lag = (phase(ain, frequency, step) - phase(-out, frequency, step)) % (2 * math.pi)
+    if not 0 < lag < math.pi / 2:
+        raise BenchError(f"the output's lag behind ain is {math.degrees(lag):.2f} deg, not that of one pole")
+    return frequency / math.tan(lag)
+
+
+def model_poles(text):
+    ain, out_high, out_low = read_wave(text, POLE_PERIODS * round(1 / (POLE_FREQUENCY * MODEL_STEP)))
+    return {"high": response_pole(ain, out_high, POLE_FREQUENCY, MODEL_STEP),
+            "low": response_pole(ain, out_low, POLE_FREQUENCY, MODEL_STEP)}
 
 
 def write_parameters(path, params):
@@ -266,14 +315,21 @@ def main():
                 f"+conversions={CONVERSIONS}", f"+settle={SETTLE}"], os.path.join(folder, "model.log"), folder)
     model = model_figures(read_records(text, CONVERSIONS))
 
+    compiled = os.path.join(folder, "poles.vvp")
+    run(["iverilog", "-g2012", "-o", compiled, POLES_TOP, MODEL], os.path.join(folder, "iverilog_poles.log"), folder)
+    poles = model_poles(run(["vvp", "-n", compiled, f"+params={params_path}", f"+frequency={POLE_FREQUENCY}",
+                             f"+amplitude={POLE_AMPLITUDE}", f"+settle={POLE_SETTLE}", f"+periods={POLE_PERIODS}"],
+                            os.path.join(folder, "poles.log"), folder))
+
     error = 100 * abs(model["gain_low"] / channel["gain_low"] - 1)
     print(f"gain_error_pct = {error:.6f}")
     for name in RANGES:
         print(f"gain_{name}_model = {model[f'gain_{name}']:.7f}")
         print(f"gain_{name}_{kind} = {channel[f'gain_{name}']:.7f}")
     for name in RANGES:
-        print(f"pole_{name}_model_hz = {model_pole(params, name):.1f}")
+        print(f"pole_{name}_model_hz = {poles[name]:.1f}")
         print(f"pole_{name}_{kind}_hz = {channel[f'pole_{name}']:.1f}")
+        print(f"pole_{name}_error_pct = {100 * abs(poles[name] / channel[f'pole_{name}'] - 1):.5f}")
     for name in RANGES:
         print(f"offset_{name}_model_mv = {1e3 * model[f'offset_{name}']:.5f}")
         print(f"offset_{name}_{kind}_mv = {1e3 * channel[f'offset_{name}']:.5f}")

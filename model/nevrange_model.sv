@@ -32,6 +32,8 @@ module nevrange_model (
   real a0_low         = 58.3e3;     // open-loop gain of the low-range op-amp over its output span
   real gbw_high       = 12e6;       // gain-bandwidth of the high-range op-amp, Hz
   real gbw_low        = 12e6;       // gain-bandwidth of the low-range op-amp, Hz
+  real pole_high      = 0.0;        // high range's pole from ain to out, Hz; 0 takes it from the parts
+  real pole_low       = 0.0;        // low range's pole from ain to out, Hz; 0 takes it from the parts
   real offset_high    = 0.0;        // high-range offset referred to ain
   real offset_low     = 0.0;        // low-range offset referred to ain
   real out_max        = 2.48;       // highest op-amp output
@@ -88,6 +90,8 @@ module nevrange_model (
     else if (name == "a0_low") a0_low = value;
     else if (name == "gbw_high") gbw_high = value;
     else if (name == "gbw_low") gbw_low = value;
+    else if (name == "pole_high") pole_high = value;
+    else if (name == "pole_low") pole_low = value;
     else if (name == "offset_high") offset_high = value;
     else if (name == "offset_low") offset_low = value;
     else if (name == "out_max") out_max = value;
@@ -136,7 +140,7 @@ module nevrange_model (
   function automatic void check_parameters();
     if (r_source < 0 || r_filter <= 0 || c_filter <= 0 || r_in_high <= 0 || r_fb_high <= 0 || r_in_low <= 0
         || r_fb_low <= 0 || c_fb_high <= 0 || c_fb_low <= 0 || a0_high <= 0 || a0_low <= 0 || gbw_high <= 0
-        || gbw_low <= 0 || r_track <= 0 || c_hold <= 0 || r_drive <= 0 || noise_high_ain < 0
+        || gbw_low <= 0 || pole_high < 0 || pole_low < 0 || r_track <= 0 || c_hold <= 0 || r_drive <= 0 || noise_high_ain < 0
         || noise_low_ain < 0 || noise_adc < 0 || out_max <= out_min)
       $fatal(1, "a resistance, capacitance, gain or noise parameter is out of range, or out_max is not above out_min");
   endfunction
@@ -232,8 +236,8 @@ module nevrange_model (
     check_parameters();
     gain_high = closed_loop(r_in_high, r_fb_high, a0_high);
     gain_low = closed_loop(r_in_low, r_fb_low, a0_low);
-    tau_high = time_constant(r_in_high, r_fb_high, c_fb_high, gbw_high);
-    tau_low = time_constant(r_in_low, r_fb_low, c_fb_low, gbw_low);
+    tau_high = pole_high > 0 ? 1.0 / (2.0 * PI * pole_high) : time_constant(r_in_high, r_fb_high, c_fb_high, gbw_high);
+    tau_low = pole_low > 0 ? 1.0 / (2.0 * PI * pole_low) : time_constant(r_in_low, r_fb_low, c_fb_low, gbw_low);
     vos_high = offset_high * r_fb_high / (r_in_high + r_fb_high);
     vos_low = offset_low * r_fb_low / (r_in_low + r_fb_low);
     draws = seed;

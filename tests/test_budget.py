@@ -9,7 +9,7 @@ import budget
 
 PARAMS = {"r_in_high": 40e3, "r_fb_high": 32e3, "c_fb_high": 26e-12, "r_in_low": 20e3, "r_fb_low": 128e3,
           "c_fb_low": 6.5e-12, "a0_high": 2e4, "a0_low": 5e4, "gbw_high": 12e6, "gbw_low": 10e6, "r_drive": 45.0,
-          "offset_f1": 1e-4, "offset_f2": -2e-4, "droop_rate": 1e-3}
+          "offset_f1": 1e-4, "offset_f2": -2e-4, "droop_rate": 1e-3, "pole_high": 178e3, "pole_low": 170e3}
 
 
 def tone(second, third, periods=8, count=1600):
@@ -37,9 +37,12 @@ def test_matched_network_gives_exactly_eight_times():
     assert low / high == pytest.approx(8, rel=1e-9)
 
 
-def test_matched_capacitor_gives_equal_time_constants():
-    matched = dict(PARAMS, c_fb_low=budget.matched_c_fb_low(PARAMS))
-    assert budget.time_constant(matched, "low") == pytest.approx(budget.time_constant(matched, "high"), rel=1e-9)
+def test_poles_are_matched_except_in_the_pole_variant():
+    variants = {label.split(" (")[0]: values for label, values, _ in budget.variants(PARAMS, -0.3, 6.0, -0.5)}
+    assert variants["none, the record's floor"]["pole_low"] == 178e3
+    assert variants["gain mismatch alone, -0.300 %"]["pole_low"] == 178e3
+    assert variants["pole mismatch alone"]["pole_low"] == 170e3
+    assert variants["all of the above"]["pole_low"] == 170e3
 
 
 def test_each_contribution_stands_alone():

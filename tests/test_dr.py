@@ -97,8 +97,10 @@ def test_log_without_analysis_fails():
 
 def test_sampled_noise_known_answer():
     sampled = dr.sampled_noise(noise_values(), 27.0)
-    assert sampled["sampled_high_uv"] == pytest.approx(70.6014 / 0.799939, rel=1e-6)
-    assert sampled["sampled_low_uv"] == pytest.approx(118.579 / 6.39924, rel=1e-6)
+    assert sampled["sampled_high_uv"] == pytest.approx(68.5199 / 0.799939, rel=1e-6)
+    assert sampled["sampled_low_uv"] == pytest.approx(117.412 / 6.39924, rel=1e-6)
+    assert sampled["sampled_high_with_ktc_uv"] == pytest.approx(70.6014 / 0.799939, rel=1e-6)
+    assert sampled["sampled_low_with_ktc_uv"] == pytest.approx(118.579 / 6.39924, rel=1e-6)
     assert sampled["ktc_high_uv"] == pytest.approx(math.sqrt(70.6014 ** 2 - 68.5199 ** 2), rel=1e-6)
 
 

@@ -24,7 +24,8 @@ def case(name):
 @pytest.fixture(scope="module")
 def compiled(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model")
-    tops = {"levels": os.path.join(ROOT, "model", "levels_tb.sv"), "probe": case("model_probe_tb.sv")}
+    tops = {"levels": os.path.join(ROOT, "model", "levels_tb.sv"), "probe": case("model_probe_tb.sv"),
+            "poles": os.path.join(ROOT, "model", "poles_tb.sv")}
     for name, top in tops.items():
         subprocess.run(["iverilog", "-g2012", "-o", str(folder / name), top, MODEL], check=True)
     return folder
@@ -137,3 +138,36 @@ def test_bad_parameter_file_is_fatal(compiled, name, message):
     text = simulate(compiled, "probe", name, "+source=0.0", "+steps=10", fails=True)
     assert message in text
     assert "state" not in text
+
+
+def poles(compiled, params):
+    return bench.model_poles(simulate(compiled, "poles", params, f"+frequency={bench.POLE_FREQUENCY}",
+                                      f"+amplitude={bench.POLE_AMPLITUDE}", f"+settle={bench.POLE_SETTLE}",
+                                      f"+periods={bench.POLE_PERIODS}"))
+
+
+def test_poles_given_as_parameters(compiled, tmp_path):
+    path = tmp_path / "poles.txt"
+    with open(case("model_params_ideal.txt")) as handle:
+        path.write_text(handle.read() + "pole_high 178e3\npole_low 150e3\n")
+    found = poles(compiled, str(path))
+    assert found["high"] == pytest.approx(178e3, rel=1e-5)
+    assert found["low"] == pytest.approx(150e3, rel=1e-5)
+
+
+def test_poles_from_the_parts_without_pole_parameters(compiled):
+    found = poles(compiled, "model_params_ideal.txt")
+    tau = 128e3 * 6.33e-12 + (20e3 + 128e3) / 20e3 / (2 * math.pi * 12e6)
+    assert found["low"] == pytest.approx(1 / (2 * math.pi * tau), rel=1e-5)
+
+
+def test_negative_pole_is_fatal(compiled, tmp_path):
+    path = tmp_path / "poles.txt"
+    with open(case("model_params_ideal.txt")) as handle:
+        path.write_text(handle.read() + "pole_low -1\n")
+    simulate(compiled, "levels", str(path), "+first=0", "+second=0.1", "+conversions=2", "+settle=1", fails=True)
+
+
+def test_poles_bench_needs_whole_steps_in_a_period(compiled):
+    simulate(compiled, "poles", "model_params_ideal.txt", "+frequency=33e3", "+amplitude=0.02", "+settle=1",
+             "+periods=2", fails=True)

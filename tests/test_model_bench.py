@@ -71,10 +71,55 @@ def test_droop_takes_the_larger_leakage_in_either_order():
     assert bench.parameters(blocks, sweep, channel)["droop_rate"] == pytest.approx(4e-15 / 20e-12)
 
 
-def test_model_pole_known_answer():
+def test_parameters_take_each_pole_from_the_channel():
     params = bench.parameters(*block_inputs())
-    tau = 128e3 * 6.25e-12 + 7.4 / (2 * math.pi * 20e6)
-    assert bench.model_pole(params, "low") == pytest.approx(1 / (2 * math.pi * tau), rel=1e-9)
+    assert params["pole_high"] == 185e3
+    assert params["pole_low"] == 170e3
+
+
+def wave_text(poles, frequency=bench.POLE_FREQUENCY, gains=(-0.8, -6.4), samples=None):
+    """Rows of the poles bench for ranges with first-order poles at the given frequencies."""
+    samples = samples or bench.POLE_PERIODS * round(1 / (bench.POLE_FREQUENCY * bench.MODEL_STEP))
+    time = bench.MODEL_STEP * np.arange(samples)
+    ain = 0.0185 * np.sin(2 * math.pi * frequency * time + 0.4) + 1e-4
+    outs = []
+    for pole, gain in zip(poles, gains):
+        lag = math.atan(frequency / pole)
+        size = abs(gain) / math.hypot(1, frequency / pole)
+        outs.append(math.copysign(1, gain) * size * 0.0185 * np.sin(2 * math.pi * frequency * time + 0.4 - lag))
+    return "".join(f"wave {a:.12e} {h:.12e} {low:.12e}\n" for a, h, low in zip(ain, *outs))
+
+
+@pytest.mark.parametrize("poles", [(178e3, 150e3), (150e3, 178e3)])
+def test_model_poles_known_answer_in_both_orders(poles):
+    found = bench.model_poles(wave_text(poles))
+    assert found["high"] == pytest.approx(poles[0], rel=1e-6)
+    assert found["low"] == pytest.approx(poles[1], rel=1e-6)
+
+
+def test_pole_twice_as_high_is_seen():
+    assert bench.model_poles(wave_text((356e3, 150e3)))["high"] == pytest.approx(356e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("gains", [(0.8, -6.4), (-0.8, 6.4)])
+def test_output_that_does_not_invert_fails(gains):
+    with pytest.raises(bench.BenchError, match="lag"):
+        bench.model_poles(wave_text((178e3, 150e3), gains=gains))
+
+
+def test_output_that_leads_fails():
+    with pytest.raises(bench.BenchError, match="lag"):
+        bench.model_poles(wave_text((-178e3, 150e3)))
+
+
+def test_short_or_garbled_wave_fails():
+    text = wave_text((178e3, 150e3))
+    with pytest.raises(bench.BenchError, match="rows"):
+        bench.model_poles("".join(text.splitlines(keepends=True)[:-1]))
+    with pytest.raises(bench.BenchError, match="garbled"):
+        bench.model_poles(text.replace("wave 1", "wave x", 1) if "wave 1" in text else "wave 1 2\n" + text)
+    with pytest.raises(bench.BenchError, match="garbled"):
+        bench.model_poles(text + "wave nan 0 0\n")
 
 
 def test_sweep_that_misses_a_limit_fails():
