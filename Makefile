@@ -14,7 +14,7 @@ STIMULI := build/stimuli/merge.spice build/stimuli/thd.spice
 BLOCKS := $(filter-out opamp,$(basename $(notdir $(wildcard layout/*.tcl))))
 LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
 
-.PHONY: all netlists stimuli cosim layout plots sim test unit signoff offsets budget crossed logic flow clean
+.PHONY: all netlists stimuli cosim layout plots sim test unit signoff offsets budget crossed ledger logic flow clean
 
 all: netlists stimuli layout cosim
 
@@ -98,6 +98,12 @@ crossed: all
 	@status=0; for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
 	  signoff sim corners/crossed.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossed/$$corner.$$bench || status=1; \
 	done; done; exit $$status
+
+# cpu time of every bench at every corner, one signoff sim each, JOBS at a time
+JOBS ?= 8
+
+ledger: all
+	$(PYTHON) doc/ledger.py $(JOBS) build/ledger.md
 
 # range-select logic: bench around the channel model and reset test, in Icarus
 logic:

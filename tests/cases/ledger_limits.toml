@@ -1,0 +1,7 @@
+kind = "analog"
+
+[[corner]]
+name = "tt"
+
+[[corner]]
+name = "ff_hot"

@@ -1,0 +1,4 @@
+kind = "analog"
+
+[[corner]]
+name = "tt"
