@@ -34,10 +34,6 @@ C {lab_pin.sym} 180 640 0 0 {name=l18 lab=track_b}
 C {lab_pin.sym} 220 670 0 1 {name=l19 lab=hold}
 C {lab_pin.sym} 220 640 0 1 {name=l20 lab=guard}
 T {only diffusion on hold: well on guard, small for low injection} 240 630 0 0 0.2 0.2 {}
-C {capa.sym} 500 640 0 0 {name=C1 m=1 value=5f}
-C {lab_pin.sym} 500 610 0 1 {name=l21 lab=hold}
-C {lab_pin.sym} 500 670 0 1 {name=l22 lab=vss}
-T {wire-load estimate, run to the hold capacitor} 520 630 0 0 0.2 0.2 {}
 C {iopin.sym} 0 0 0 0 {name=p1 lab=in}
 C {iopin.sym} 0 40 0 0 {name=p2 lab=hold}
 C {iopin.sym} 0 80 0 0 {name=p3 lab=guard}

@@ -16,13 +16,13 @@ C {lab_pin.sym} 180 160 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 220 190 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 220 160 0 1 {name=l8 lab=vss}
 T {input inverter: L=0.5 as M1} 240 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 320 0 0 {name=M3 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 320 0 0 {name=M3 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 290 0 1 {name=l9 lab=latch_b}
 C {lab_pin.sym} 180 320 0 0 {name=l10 lab=in}
 C {lab_pin.sym} 220 350 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 220 320 0 1 {name=l12 lab=vss}
-T {pull-down: beats M5 with 1.6 V on its gate at ss_cold} 240 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 480 0 0 {name=M4 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {pull-down: beats M5 with 1.6 V on its gate at ss_cold, one finger for fewer extracted devices} 240 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 480 0 0 {name=M4 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 450 0 1 {name=l13 lab=latch}
 C {lab_pin.sym} 180 480 0 0 {name=l14 lab=in_b}
 C {lab_pin.sym} 220 510 0 1 {name=l15 lab=vss}
@@ -46,38 +46,30 @@ C {lab_pin.sym} 480 640 0 0 {name=l26 lab=latch_b}
 C {lab_pin.sym} 520 670 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 520 640 0 1 {name=l28 lab=vss}
 T {no partner on latch_b: latch resolves low at power-up} 540 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 320 0 0 {name=M8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 320 0 0 {name=M8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 290 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 780 320 0 0 {name=l30 lab=latch_b}
 C {lab_pin.sym} 820 350 0 1 {name=l31 lab=out}
 C {lab_pin.sym} 820 320 0 1 {name=l32 lab=vdd}
-T {output inverter: SW2 gate edges under 1 ns} 840 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 480 0 0 {name=M9 L=0.5 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {output inverter: SW2 gate edges under 1 ns, one finger as M3} 840 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 480 0 0 {name=M9 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 450 0 1 {name=l33 lab=out}
 C {lab_pin.sym} 780 480 0 0 {name=l34 lab=latch_b}
 C {lab_pin.sym} 820 510 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 820 480 0 1 {name=l36 lab=vss}
 T {output inverter: half the pfet} 840 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 320 0 0 {name=M10 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 320 0 0 {name=M10 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1120 290 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1080 320 0 0 {name=l38 lab=latch}
 C {lab_pin.sym} 1120 350 0 1 {name=l39 lab=out_b}
 C {lab_pin.sym} 1120 320 0 1 {name=l40 lab=vdd}
 T {output inverter: same as M8} 1140 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 480 0 0 {name=M11 L=0.5 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 480 0 0 {name=M11 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1120 450 0 1 {name=l41 lab=out_b}
 C {lab_pin.sym} 1080 480 0 0 {name=l42 lab=latch}
 C {lab_pin.sym} 1120 510 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1120 480 0 1 {name=l44 lab=vss}
 T {output inverter: same as M9} 1140 470 0 0 0.2 0.2 {}
-C {capa.sym} 1400 320 0 0 {name=C1 m=1 value=5f}
-C {lab_pin.sym} 1400 290 0 1 {name=l45 lab=out}
-C {lab_pin.sym} 1400 350 0 1 {name=l46 lab=vss}
-T {wire-load estimate, run to the switch gates} 1420 310 0 0 0.2 0.2 {}
-C {capa.sym} 1400 480 0 0 {name=C2 m=1 value=5f}
-C {lab_pin.sym} 1400 450 0 1 {name=l47 lab=out_b}
-C {lab_pin.sym} 1400 510 0 1 {name=l48 lab=vss}
-T {wire-load estimate, run to the switch gates} 1420 470 0 0 0.2 0.2 {}
 C {iopin.sym} 0 0 0 0 {name=p1 lab=in}
 C {iopin.sym} 0 40 0 0 {name=p2 lab=out}
 C {iopin.sym} 0 80 0 0 {name=p3 lab=out_b}

@@ -16,14 +16,6 @@ C {lab_pin.sym} 180 160 0 0 {name=l6 lab=on_b}
 C {lab_pin.sym} 220 190 0 1 {name=l7 lab=a}
 C {lab_pin.sym} 220 160 0 1 {name=l8 lab=vdd}
 T {twice the nfet: even on-resistance over the swing} 240 150 0 0 0.2 0.2 {}
-C {capa.sym} 500 0 0 0 {name=C1 m=1 value=1f}
-C {lab_pin.sym} 500 -30 0 1 {name=l9 lab=on}
-C {lab_pin.sym} 500 30 0 1 {name=l10 lab=vss}
-T {wire-load estimate, gate run} 520 -10 0 0 0.2 0.2 {}
-C {capa.sym} 500 160 0 0 {name=C2 m=1 value=1f}
-C {lab_pin.sym} 500 130 0 1 {name=l11 lab=on_b}
-C {lab_pin.sym} 500 190 0 1 {name=l12 lab=vss}
-T {wire-load estimate, gate run} 520 150 0 0 0.2 0.2 {}
 C {iopin.sym} 0 0 0 0 {name=p1 lab=a}
 C {iopin.sym} 0 40 0 0 {name=p2 lab=b}
 C {iopin.sym} 0 80 0 0 {name=p3 lab=on}

@@ -16,15 +16,31 @@ xin_vcm vcm f1_in preset_hv preset_hv_b vdd vss tgate
 xf1 f1_in f1_fb f1_out ib_f1 vdd vss opamp
 xsw1 f1_out hold guard track_hv track_hv_b vdd vss hold_switch
 
-* 20 pF, bottom plate on vcm so that the held virtual ground follows vcm
-xhold hold vcm sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* hold capacitor, 12 units of 1.67 pF (20.0 pF), bottom plates on vcm so that
+* the held virtual ground follows vcm
+xhold1 hold vcm sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xhold2 hold vcm sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xhold3 hold vcm sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xhold4 hold vcm sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xhold5 hold vcm sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xhold6 hold vcm sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xhold7 hold vcm sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xhold8 hold vcm sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xhold9 hold vcm sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xhold10 hold vcm sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xhold11 hold vcm sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xhold12 hold vcm sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 
 * drive path
 xf2 hold f2_fb guard ib_f2 vdd vss opamp
 xsw2 guard sum drive_hv drive_hv_b vdd vss tgate_wide
-csum_wire sum vss 20f
 
-* follower output wire loads, kept out of the opamp leaf for lvs of pga_low
-cf1_wire f1_out vss 10f
-cguard_wire guard vss 10f
+* guard capacitor, 4 units (6.7 pF) on vss
+* sw2 can close onto a sum_low 1.4 V below the hold; without this charge guard
+* dips far enough to forward-bias the hold pfet's drain into its well, and the
+* hold loses about 0.6 pC (30 mV) at ss_hot
+xguard1 guard vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xguard2 guard vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xguard3 guard vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xguard4 guard vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 .ends sample_hold
