@@ -30,7 +30,7 @@ layout: $(LAYOUTS)
 # RUN names the signoff folder of the run that the datasheet quotes
 RUN ?= build/signoff/nevrange
 
-plots: doc/pga_low_layout.png
+plots: $(BLOCKS:%=doc/%_layout.png)
 	$(PYTHON) doc/plot_runs.py merge doc/merge_error.png $(RUN)/spec/merge/tt
 	$(PYTHON) doc/plot_runs.py thd doc/thd_spectrum.png $(RUN)/spec/thd/tt $(RUN)/spec/thd_nohold/tt
 	$(PYTHON) doc/plot_runs.py noise doc/noise_spectrum.png $(RUN)/spec/dr/tt
@@ -58,7 +58,7 @@ build/layout/%.gds: layout/%.tcl layout/opamp.tcl
 	@test -s $@ || (echo "magic wrote no layout for $*"; tail -20 build/layout/$*.log; exit 1)
 	@test -s build/layout/$*.lef || (echo "magic wrote no lef for $*"; tail -20 build/layout/$*.log; exit 1)
 
-doc/pga_low_layout.png: build/layout/pga_low.gds doc/plot_layout.py
+doc/%_layout.png: build/layout/%.gds doc/plot_layout.py
 	$(PYTHON) doc/plot_layout.py $< $@
 
 # main bench at typical

@@ -4,9 +4,12 @@ Design review
 The plan was reviewed before any circuit work, on paper, against the
 specification's requirements. A second reading of the plan and the
 specification added cases 9 to 12, and a review of the revised plan against
-the first-cut channel added cases 13 to 19. Each row gives the failing case, its
-severity, the fix that the design carries, and the bench or run in CI that
-covers it. The logic bench cases are those of ``rtl/tb/logic_bench.sv``, which
+the first-cut channel added cases 13 to 19. A review of the built channel added
+cases 20 to 24, and one of the plan for the drawn core and the calibration cases
+25 to 30. Each row gives the failing case, its severity, the fix that the design
+carries, and the bench or run in CI that covers it. The last column says whether
+that test runs now or belongs to later work, the background calibration of the
+merged code. The logic bench cases are those of ``rtl/tb/logic_bench.sv``, which
 runs ``merge_ctrl`` around the channel model, and ``merge`` and ``thd`` run the
 transistor channel under ``merge_ctrl`` through d_cosim.
 
@@ -28,9 +31,10 @@ transistor channel under ``merge_ctrl`` through d_cosim.
      - The hold side of SW1 is one pfet in its own n-well on the guard, which
        F2 holds within a few millivolts of the hold node. No nfet diffusion
        touches the hold node.
-     - ``droop`` at 125 C with gmin 1e-15 and junction areas on every
-       device; planted fault ``hold_tgate`` puts a transmission gate back
-     - yes
+     - ``droop`` at 125 C with gmin 1e-15 on the extracted ``sample_hold``;
+       planted layout fault ``sample_hold_guard_well`` puts the hold pfet's
+       well on ``vdd``
+     - now
    * - 2
      - SW2's on-resistance lies outside F2's loop, so the clipped current of
        the saturated low range moves ``sum_low`` and reaches ``ain``.
@@ -39,7 +43,7 @@ transistor channel under ``merge_ctrl`` through d_cosim.
        150 Ohm at ss_cold.
      - ``thd`` prints ``sum_low_nonlin_mv`` beside ``hold_dbc``; ``switch``
        prints SW2's on-resistance
-     - yes
+     - now
    * - 3
      - A hold that was never taken could be driven, and the level shifters
        could power up with both switches closed, a loop of gain +1.
@@ -50,7 +54,7 @@ transistor channel under ``merge_ctrl`` through d_cosim.
      - ``startup`` with ``vdd_logic`` at 0 for 100 us prints
        ``switch_closed``; logic bench cases ``sine_from_reset`` and
        ``reset_every_state``
-     - yes
+     - now
    * - 4
      - A fast exit used a clipped low code and stored a saturated hold.
      - blocks merge
@@ -59,27 +63,27 @@ transistor channel under ``merge_ctrl`` through d_cosim.
        closes in the conversion in which SW1 opened.
      - ``merge`` steps across both edges of the low range; logic bench cases
        ``fast_exit`` and ``thd_stimulus``
-     - yes
+     - now
    * - 5
      - The hold could go stale while the input stays just inside the low range.
      - degrades THD
      - After four open conversions in the band below 4096 without driving,
        SW1 closes for one conversion.
      - logic bench case ``parked_band``, the input parked at 0.23 V for 10 ms
-     - yes
+     - now
    * - 6
      - Samples taken one conversion after a step cannot have settled.
      - blocks merge
      - Levels last 30 us and are scored from two conversions after each step.
      - ``merge`` at every corner
-     - yes
+     - now
    * - 7
      - The low-range loop could not be probed inside the drawn cell.
      - degrades stability evidence
      - Each PGA brings its feedback node out as ``fb``; the followers bring
        out their inverting inputs the same way.
      - ``stability`` breaks all four loops, on the extracted ``pga_low``
-     - yes
+     - now
    * - 8
      - Bias and feedback pole spread over corners (0.6 to 1.8 of typical).
      - degrades margin
@@ -87,7 +91,7 @@ transistor channel under ``merge_ctrl`` through d_cosim.
        larger bias.
      - ``supply`` prints each op-amp's current; ``recovery`` runs both signs
        at every corner; ``opamp`` prints the bias currents at each corner
-     - yes
+     - now
    * - 9
      - A full-scale 5 kHz sine present from reset never gives a valid hold:
        SW1 is still closed when the low range saturates, so the saturated
@@ -100,7 +104,7 @@ transistor channel under ``merge_ctrl`` through d_cosim.
        drives.
      - ``thd`` from rest under ``merge_ctrl``; logic bench cases
        ``sine_from_reset`` and ``thd_stimulus``
-     - yes
+     - now
    * - 10
      - An input that returns to a steady level between T_NEAR and 4096, or a
        small fast sine that lifts the prediction above 4096, keeps SW2 closed
@@ -113,7 +117,7 @@ transistor channel under ``merge_ctrl`` through d_cosim.
      - ``merge`` dwells 150 us inside that band on the way down, and the
        project's row ``merge_routing`` holds ``misrouted`` at 0; logic bench
        case ``release_in_band``
-     - yes
+     - now
    * - 11
      - The saturation check, read as "seen while SW1 was closed" at the
        strobe, misses the sample that was taken before SW1 opened and arrives
@@ -123,7 +127,7 @@ transistor channel under ``merge_ctrl`` through d_cosim.
        was taken while SW1 was closed clears hold valid, and SW2 waits for
        that code.
      - logic bench case ``saturated_through_sw1``
-     - yes
+     - now
    * - 12
      - With small nominal offsets the recovery bench may start ``out_low`` at
        the rail nearest its target, so a slow amplifier passes.
@@ -132,7 +136,7 @@ transistor channel under ``merge_ctrl`` through d_cosim.
        -10 mV, prints the rail each case starts from, and reports the
        longest time.
      - ``recovery`` at every corner
-     - yes
+     - now
    * - 13
      - The ADC stand-in's own charge injection sets the THD figure: its held
        value read -83.8 dBc at tt while ``out_high`` at the sampling instants
@@ -144,14 +148,14 @@ transistor channel under ``merge_ctrl`` through d_cosim.
        value's THD is printed beside them.
      - ``thd`` at every corner; the before and after are in the design
        failures
-     - yes
+     - now
    * - 14
      - A bootstrapped, bottom-plate stand-in held to -100 dBc of its own would
        still pull the figure 3.5 to 6.4 dB above a channel at -101 dBc.
      - degrades THD evidence
      - As case 13: the stand-in stays the plain load.
      - ``thd`` at every corner
-     - yes
+     - now
    * - 15
      - A bootstrapped stand-in has no dc track state, so the ac runs of the
        stability bench would see an open switch.
@@ -159,7 +163,7 @@ transistor channel under ``merge_ctrl`` through d_cosim.
      - None needed while the stand-in stays a transmission gate; any change of
        the stand-in reruns ``stability``.
      - ``stability`` at every corner
-     - yes
+     - now
    * - 16
      - ``supply`` probed op-amp devices inside ``pga_low``, which are renumbered
        once the block is extracted, so the run became void.
@@ -167,7 +171,7 @@ transistor channel under ``merge_ctrl`` through d_cosim.
      - ``current_ma`` comes from the supply pin alone; per-op-amp currents
        are printed only for blocks that stay schematic.
      - ``supply`` at tt on the extracted channel
-     - yes
+     - now
    * - 17
      - The dynamic-range budget left the noise bandwidth open. Each range's
        noise as the ADC samples it is its whole-band noise folded by
@@ -178,7 +182,7 @@ transistor channel under ``merge_ctrl`` through d_cosim.
        stand-in tracking and its kT/C, referred to ``ain``.
      - ``dr`` prints both ranges' sampled noise and both dynamic ranges at
        every corner
-     - yes
+     - now
    * - 18
      - A row of the drawn block's own configuration fails when its bench
        reaches a listed cell with no layout, and an ideal current source in
@@ -188,7 +192,7 @@ transistor channel under ``merge_ctrl`` through d_cosim.
        includes ``bias_gen``, the other op-amps it biases and the stand-in as
        unlisted netlists.
      - ``signoff run signoff/pga_low.toml``
-     - yes
+     - now
    * - 19
      - A step out of the low range between a sample and SW1's opening stores a
        saturated ``sum_low`` that no code taken while SW1 was closed shows, and
@@ -198,4 +202,106 @@ transistor channel under ``merge_ctrl`` through d_cosim.
        sample taken after SW1 opened, and is set only if it is below T_SAT.
      - logic bench case ``step_after_sample``, a step 0.5 us after a sample
        while SW1 is closed
-     - yes
+     - now
+   * - 20
+     - Before trim the merged code steps by the ranges' offset difference,
+       5.3 mV at 3 sigma at tt from 300 mismatch samples, and the low range's
+       own offset is 1 % of its full scale, twice the merge limit, which the
+       rows judge on the nominal channel only.
+     - degrades the merged code
+     - Background offset and gain calibration of the merged code in
+       ``merge_ctrl``, with off, running and frozen modes.
+     - a model bench of the calibration before and after, and logic bench
+       cases for convergence, freeze, no update outside the band and reset
+     - later
+   * - 21
+     - With only ``pga_low`` drawn, the extracted low range's pole sat 8.5 %
+       below the schematic high range's.
+     - degrades the merged code
+     - ``pga_high`` is drawn from the same resistor and MIM units, and the
+       C_FB_L unit is 27.82 um against C_FB_H's 28.5 um, which centres the
+       difference on its spread over the corners.
+     - ``gain`` prints ``pole_high_khz``, ``pole_low_khz`` and
+       ``pole_diff_pct``; the project row ``pole_match`` holds the difference
+       within 2 % at every corner, ``pole_match_stretch`` within 1 %; planted
+       fault ``cap_unit``
+     - now
+   * - 22
+     - CI's CPU time grows with every drawn block, past what a two-core machine
+       finishes in two hours.
+     - blocks landing
+     - CPU time is a budget kept in a ledger of every bench and corner; the
+       op-amp is drawn with wide fingers, 42 extracted devices in place of
+       147.
+     - ``make ledger``, and ``time bash .ci/run`` on the final commit, both in
+       the README
+     - now
+   * - 23
+     - ``dr`` counted each stand-in's kT/C in the channel's sampled noise and
+       then the ADC's 45 uV, which already holds the converter's sampling
+       noise.
+     - degrades dynamic-range evidence
+     - The channel's sampled noise leaves the stand-in's kT/C out; the figure
+       with it is printed beside.
+     - ``dr`` prints ``sampled_*_uv`` and ``sampled_*_with_ktc_uv``
+     - now
+   * - 24
+     - The worst merge sample at every corner is the first exit of the
+       staircase, a step to -1.9 V just after SW1 first closes.
+     - degrades margin
+     - None in this cut; the plan's fast exit, stated in the datasheet. A
+       second hold capacitor is the way to remove it.
+     - ``merge`` prints ``worst_time_us``
+     - now
+   * - 25
+     - Calibrating the low code onto the high range, offset and gain, would
+       hand the merged code the high range's larger offset.
+     - degrades the merged code
+     - The low range is the offset reference and the high range the gain
+       reference.
+     - the calibration bench applies each range's own offset, all four sign
+       pairs, and prints the merged code's offset before and after
+     - later
+   * - 26
+     - The levers first named for CI's time saved too little.
+     - blocks landing
+     - The cosimulation's output delay is 50 ns with a 45 ns step cap, and
+       ``thd`` without the hold is its own deck with no logic and a 100 ns
+       cap. At tt on one netlist ``merge`` moved from 0.3156 % to 0.3197 % and
+       ``thd`` by 0.03 dB.
+     - the ledger in the README
+     - now
+   * - 27
+     - One unsettled pair biases the calibration for thousands of pairs.
+     - degrades the merged code
+     - The error is clamped before each update and pairs are taken only while
+       the slope term is small.
+     - a logic bench case with a periodic out-and-back pulse after convergence
+     - later
+   * - 28
+     - The model took its time constants from the leaf networks, which lack
+       the extracted capacitance and differ from the channel's poles.
+     - degrades the evidence
+     - The model takes each range's pole from the channel's ac run at the
+       corner.
+     - ``model`` prints each pole of the model, measured from a sine through
+       it, against the channel's; project rows ``model_pole_high`` and
+       ``model_pole_low`` hold each within 0.3 %
+     - now
+   * - 29
+     - A 1.9 V sine slow enough for the prediction to release the hold puts a
+       recovery glitch of the low op-amp into every crossing (-88.7 dBc at
+       1 kHz at tt).
+     - degrades THD below about 1.8 kHz
+     - The release rule keeps a sine that crosses the band on the hold.
+     - THD against frequency as a make target, and a logic bench case with a
+       slow full-scale sine
+     - later
+   * - 30
+     - A constant input inside the band cannot tell an offset from a gain, so
+       an update of both from every pair trades one for the other.
+     - degrades the merged code
+     - d learns only from pairs near zero and g only from pairs far from it.
+     - a logic bench case that parks the input at half scale, then moves it
+       to minus half scale
+     - later

@@ -121,7 +121,9 @@ Feedback capacitor fringe after extraction
    range's feedback pole moves 4.4 % below the high range's, whose network is
    still simulated from its schematic. No fix in the drawn block: C_FB_H is
    built from the same unit, so a drawn ``rnet_high`` carries the same share
-   and the time constants match again.
+   and the time constants match again. With ``pga_high`` drawn the two
+   networks did match (1166 fF across C_FB_H's 16 units), and the next entry
+   takes up what was left.
 
 Logic inputs wider than 32 bits
    The first cosimulation wrapper took one 35-bit input vector (clock, reset,
@@ -143,17 +145,79 @@ Icarus time reversal
    ngspice retried it from 44.098 us, and the bridge printed "time reversal"
    as an error, which voids the run. Fix: d_cosim's output delay is 25 ns,
    longer than the 20 ns step limit, so outputs are always scheduled without a
-   cut step. The switches then move 25 ns after the clock edge.
+   cut step. The switches then move 25 ns after the clock edge. The delay is
+   now 50 ns with a 45 ns step limit, for CPU time.
 
 One Icarus run per ngspice run
    A d_cosim simulation cannot start again after ``reset``, so the ``thd``
    deck could no longer run the record without the hold as a second transient.
-   Fix: the deck holds a second channel on the same source, whose switch
-   controls are the logic's outputs gated off in the bench, and both records
-   come from one transient.
+   Fix: the deck held a second channel on the same source, whose switch
+   controls were the logic's outputs gated off in the bench, and both records
+   came from one transient. That channel is now a deck of its own,
+   ``thd_nohold``, which needs no logic.
 
 Quantizer bits from B-source division
    In the bench quantizer, ``floor(level / pwr(2, 15))`` gave 0 for a level
    of 32768 (a code of 0), because the B-source quotient fell just below the
    integer, and a code of 0 read as -32768. Fix: each bit divides the code plus half a code, which keeps every
    quotient off an integer.
+
+Pole difference of the two drawn ranges
+   With both PGAs drawn from 28.5 um MIM units the low range's pole sat 4.4 %
+   below the high range's at tt (-3.9 % at ff_hot, -5.0 % at ss_cold), from
+   the op-amp's bandwidth term at the low range's larger noise gain. Fix: the
+   C_FB_L unit is 27.82 um, which puts the difference between -0.63 % and
+   +0.63 % over the corners (``gain`` on the tree of commit 4bae987, every
+   block extracted but ``sample_hold``).
+
+Extracted fingers and transient time
+   Magic extracts every finger as its own device, so the op-amp drawn with
+   5 um fingers became 147 devices. A 200 us stretch of ``merge`` took 66 s with
+   ``pga_low`` extracted against 36 s with every block from its schematic.
+   Fix: the op-amp is drawn with 40 to 50 um fingers (42 devices), SW2 and the
+   level shifters with fewer fingers. M5 and M7 are 84 and 364 um wide in place
+   of 80 and 350, because their wide fingers carried 4 % less current than the
+   5 um fingers of the diode MB3 they copy.
+
+Latch-up reach of wide fingers
+   The 50 um fingers of the input pair and the 40 to 45 um fingers of the
+   mirror and the second stage lay more than 15 um from any tap (LU.2 and
+   LU.3). Fix: tap strips between the device groups, so that no diffusion lies
+   more than about 9 um from a tap.
+
+Second-stage gate left open
+   The strap that carries out1 past M6 started 0.02 um short of M6's own gate
+   strap, which both split the net in LVS and broke metal1 spacing. Fix: the
+   strap overlaps the gate strap.
+
+Core pair drain split in bias_gen
+   The metal2 track over MN2's drains stopped short of the drop from the
+   mirror's gate strap, so ``pb`` came out in two pieces. Fix: the track
+   reaches the drop. The 5 V tap strips also overlapped the ring's
+   low-voltage diffusion (licon and diff/tap rules), and now stop 0.5 um short
+   of the ring and join it on metal1.
+
+Hold charge lost as SW2 closes
+   SW2 can close onto a ``sum_low`` up to 1.4 V below the hold. ``guard``
+   shared its charge with the summing node before F2 could answer, dipped
+   about 0.9 V, and at 125 C the hold pfet's drain junction to its well on
+   ``guard`` conducted: 0.6 pC, -30 mV on the hold at ss_hot. Fix: four MIM
+   units (6.7 pF) from ``guard`` to ``vss``, after which the drive row reads
+   -3.3 to +3.6 mV over the corners.
+
+Crossings in the drawn sample-and-hold
+   SW1's gate lines crossed the metal1 tap strip of its ``vdd`` well and put
+   every SW1 gate on ``vdd``, and the ``vcm`` run crossed the metal3 lines of
+   ``f1_out`` and ``f1_fb``. Fix: tap metal only on the side of a well that no
+   line crosses, and ``vcm`` on metal2 there.
+
+Units after the op-amp cell
+   ``draw_opamp`` restores the units in force before it, so a device that a
+   block script placed just after it landed in the wrong place. Fix: the block
+   scripts set microns again after loading their own cell.
+
+A second row for pga_low
+   Folding the 39 units of ``pga_low`` into two rows, to use the empty area
+   right of C_FB_L, would put three of R_IN_L's five units in one row and two
+   in the other, so R_IN_L and R_FB_L would no longer share a centroid. The
+   block keeps its single row, and the empty area stays.

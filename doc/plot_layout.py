@@ -1,5 +1,6 @@
-"""Draws the layout of pga_low as a small PNG: python3 doc/plot_layout.py GDS PNG"""
+"""Draws a drawn block's layout as a small PNG: python3 doc/plot_layout.py GDS PNG"""
 
+import os
 import struct
 import sys
 import zlib
@@ -27,8 +28,9 @@ def main(gds, png):
     layout = db.Layout()
     layout.read(gds)
     top = layout.top_cell()
-    if top is None or top.name != "pga_low":
-        raise SystemExit(f"{gds}: top cell is not pga_low")
+    expected = os.path.splitext(os.path.basename(gds))[0]
+    if top is None or top.name != expected:
+        raise SystemExit(f"{gds}: top cell is not {expected}")
     box = top.dbbox()
 
     view = lay.LayoutView()

@@ -194,6 +194,11 @@ horizontal metal2 [expr {$amp_y + 88.59}] [expr {$drain - 0.25}] $f2_x 0.5
 via2 $drain $bar
 via3 $drain $bar
 
+# the hold node is named in the top cell, so that benches reach it under a
+# layout fault too
+rect metal2 [expr {$drain - 0.25}] 120.0 [expr {$drain + 0.25}] 120.5
+label hold c metal2
+
 # guard around the hold wire: metal2 on both sides, the well below, metal3
 # above, and a metal4 ring around the capacitor
 vertical metal2 178.3 95.85 152.0 0.5
