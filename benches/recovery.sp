@@ -15,7 +15,7 @@ vpreset preset_src 0 0
 
 .ic v(xdut.xhold.hold)={2.5+hold_offset}
 .save v(out_low) v(vcm)
-.tran 10n 75u
+.tran 20n 60u
 
 .control
 set num_threads=1
