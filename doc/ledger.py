@@ -1,9 +1,10 @@
-"""CPU time of every bench at every corner, one `signoff sim` a bench and corner.
+"""CPU time of every bench at every corner that CI runs it, one `signoff sim` each.
 
 python3 doc/ledger.py JOBS OUTPUT [CONFIG ...]
 """
 
 import os
+import signal
 import subprocess
 import sys
 import time
@@ -11,6 +12,7 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WORK = os.path.join(ROOT, "build", "ledger")
+LAYOUT_CHECKS = "lock,drc,lvs,pex,lef"
 
 
 class LedgerError(Exception):
@@ -18,76 +20,121 @@ class LedgerError(Exception):
 
 
 def read_config(path):
-    """Corners and benches of a configuration, with what it includes."""
+    """Kind, corners, benches, rows and faults of a configuration, with what it includes."""
     try:
         with open(path, "rb") as handle:
             config = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise LedgerError(f"{path}: {error}") from None
-    corners = [corner["name"] for corner in config.get("corner", [])]
+    merged = {"kind": config.get("kind"), "corners": [corner["name"] for corner in config.get("corner", [])],
+              "benches": list(config.get("bench", [])), "specs": list(config.get("spec", [])),
+              "faults": list(config.get("fault", []))}
     if "include" in config:
         included = read_config(os.path.join(ROOT, config["include"]))
-        corners += included["corners"]
-    benches = list(config.get("bench", []))
-    if "include" in config:
-        benches += included["benches"]
-    return {"corners": corners, "benches": benches}
+        merged["kind"] = merged["kind"] or included["kind"]
+        for key in ("corners", "benches", "specs", "faults"):
+            merged[key] += included[key]
+    return merged
+
+
+def bench_corners(config, bench):
+    """The corners at which some row reads the bench, in the configuration's order; none if no row does."""
+    wanted = set()
+    for spec in config["specs"]:
+        if spec.get("figure", "").split(".")[0] == bench["name"]:
+            wanted.update(spec.get("corners", config["corners"]))
+    return [corner for corner in config["corners"] if corner in wanted]
 
 
 def jobs_of(config_path):
-    """One run a bench and corner, or one a bench that no corner bears on."""
+    """One run a bench and corner that CI simulates, one a bench that no corner bears on, and the layout checks."""
     config = read_config(config_path)
     if not config["corners"] or not config["benches"]:
         raise LedgerError(f"{config_path}: no corner or no bench")
     name = os.path.splitext(os.path.basename(config_path))[0]
     jobs = []
     for bench in config["benches"]:
-        corners = [None] if "no_corners" in bench else config["corners"]
-        for corner in corners:
+        corners = bench_corners(config, bench)
+        if not corners:
+            continue
+        for corner in [None] if "no_corners" in bench else corners:
             jobs.append((name, config_path, bench["name"], corner))
+    if config["kind"] == "analog":
+        jobs.append((name, config_path, LAYOUT_CHECKS, None))
     return jobs
 
 
-def command(job):
+def fault_rows(config_path):
+    """Each fault with the bench whose row it reruns at every corner."""
+    config = read_config(config_path)
+    rows = {spec["name"]: spec["figure"].split(".")[0] for spec in config["specs"]}
+    found = []
+    for fault in config["faults"]:
+        target = fault["fails"]
+        label = fault.get("name") or os.path.splitext(os.path.basename(fault.get("patch", "")))[0]
+        bench = rows.get(target[len("spec:"):]) if target.startswith("spec:") else None
+        found.append((label, target, bench))
+    return found
+
+
+def command(job, folder=WORK):
     name, path, bench, corner = job
-    out = os.path.join(WORK, f"{name}.{bench}.{corner or 'none'}")
-    words = ["signoff", "sim", os.path.relpath(path, ROOT), bench, "-j", "1", "--out", out]
+    config = os.path.relpath(path, ROOT)
+    out = os.path.join(folder, f"{name}.{bench.replace(',', '_')}.{corner or 'none'}")
+    if bench == LAYOUT_CHECKS:
+        return ["signoff", "run", config, "--only", bench, "-j", "1", "--out", out]
+    words = ["signoff", "sim", config, bench, "-j", "1", "--out", out]
     if corner:
         words += ["--corner", corner]
     return words
 
 
-def run(jobs, parallel, make_command=command):
-    """CPU seconds (user and system, with every process below) of each job."""
+def run(jobs, parallel, folder=WORK, make_command=command):
+    """CPU seconds (user and system, with every process below) and wall seconds of each job."""
     waiting = list(jobs)
     running = {}
     seconds = {}
-    os.makedirs(WORK, exist_ok=True)
-    while waiting or running:
-        while waiting and len(running) < parallel:
-            job = waiting.pop(0)
-            log = open(os.path.join(WORK, "{}.{}.{}.log".format(job[0], job[2], job[3] or "none")), "w")
-            process = subprocess.Popen(make_command(job), cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-            running[process.pid] = (job, log, time.monotonic())
-        pid, status, usage = os.wait4(-1, 0)
-        if pid not in running:
-            continue
-        job, log, started = running.pop(pid)
-        log.close()
-        if os.waitstatus_to_exitcode(status) != 0:
-            raise LedgerError("{} failed; see {}".format(" ".join(make_command(job)), log.name))
-        seconds[job] = (usage.ru_utime + usage.ru_stime, time.monotonic() - started)
+    os.makedirs(folder, exist_ok=True)
+    try:
+        while waiting or running:
+            while waiting and len(running) < parallel:
+                job = waiting.pop(0)
+                log = open(os.path.join(folder, "{}.{}.{}.log".format(job[0], job[2].replace(",", "_"),
+                                                                       job[3] or "none")), "w")
+                process = subprocess.Popen(make_command(job), cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
+                                           start_new_session=True)
+                running[process.pid] = (job, log, time.monotonic())
+            pid, status, usage = os.wait4(-1, 0)
+            if pid not in running:
+                continue
+            job, log, started = running.pop(pid)
+            log.close()
+            if os.waitstatus_to_exitcode(status) != 0:
+                raise LedgerError("{} failed; see {}".format(" ".join(make_command(job)), log.name))
+            seconds[job] = (usage.ru_utime + usage.ru_stime, time.monotonic() - started)
+    finally:
+        for pid in running:
+            os.killpg(pid, signal.SIGTERM)
     return seconds
 
 
-def table(seconds, commit):
-    lines = [f"CPU seconds of `signoff sim CONFIG BENCH --corner CORNER -j 1` on commit {commit}, "
-             "each a run of its own that extracts the drawn blocks again.", "",
+def table(seconds, faults, commit):
+    lines = [f"CPU seconds on commit {commit}: each bench at each corner that a row reads it, as "
+             "`signoff sim CONFIG BENCH --corner CORNER -j 1`, and each analog configuration's layout checks "
+             f"as `signoff run CONFIG --only {LAYOUT_CHECKS} -j 1`. Every `signoff sim` extracts the drawn "
+             "blocks again, which `signoff run` does once.", "",
              "| configuration | bench | corner | CPU s |", "|---|---|---|---|"]
     totals = {}
+    per_bench = {}
     for (name, _, bench, corner), (cpu, _) in seconds.items():
         lines.append(f"| {name} | {bench} | {corner or '(none)'} | {cpu:.0f} |")
         totals[name] = totals.get(name, 0.0) + cpu
+        per_bench[(name, bench)] = per_bench.get((name, bench), 0.0) + cpu
+    for name, label, target, bench in faults:
+        cost = per_bench.get((name, bench))
+        figure = f"{cost:.0f}" if cost is not None else "not a bench"
+        lines.append(f"| {name} | fault {label} ({target}) | its row's corners again | {figure} |")
+        totals[name] = totals.get(name, 0.0) + (cost or 0.0)
     lines.append("")
     lines += [f"{name}: {total / 60:.1f} CPU minutes" for name, total in totals.items()]
     lines.append(f"all: {sum(totals.values()) / 60:.1f} CPU minutes")
@@ -104,9 +151,10 @@ def main(arguments):
         os.path.join(ROOT, "signoff", name) for name in os.listdir(os.path.join(ROOT, "signoff"))
         if name.endswith(".toml") and not name.endswith(".limits.toml"))
     jobs = [job for path in configs for job in jobs_of(path)]
+    faults = [(os.path.splitext(os.path.basename(path))[0], *fault) for path in configs for fault in fault_rows(path)]
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
-    text = table(run(jobs, parallel), commit)
+    text = table(run(jobs, parallel), faults, commit)
     with open(arguments[1], "w") as handle:
         handle.write(text)
     print(text)
