@@ -12,8 +12,16 @@ module channel_logic (
   // code at the edge after code_valid, 1.05 us after the sample
   localparam int LATCH_AFTER = 8;
 
-  logic clk, rst_n, sampler;
-  assign {clk, rst_n, sampler} = timing;
+  // each edge of the 5 MHz tick is a rising edge of the 10 MHz logic clock,
+  // which falls and rises again within one time step
+  logic tick, rst_n, sampler;
+  assign {tick, rst_n, sampler} = timing;
+
+  logic clk = 1'b1;
+  always @(tick) begin
+    clk = 1'b0;
+    #0 clk = 1'b1;
+  end
 
   logic code_valid, track, preset, drive, range_low, merged_valid;
   logic signed [15:0] code_high, code_low;

@@ -1,10 +1,13 @@
 * merge_ctrl in icarus through d_cosim, fed by a 16-bit quantizer on each stand-in
 
-* 10 mhz logic clock, kept digital: an analog clock puts two breakpoints on
-* every edge and made the transient three times slower
+* logic clock, kept digital: an analog clock puts two breakpoints on every edge
+* and made the transient three times slower. ngspice stops at every digital
+* event, at each input of d_cosim and again one output delay later, so the
+* wrapper makes each edge of this 5 mhz tick a rising edge of the 10 mhz clock,
+* and the output delay is one tick: every stop then falls on a tick edge
 vclock_rate clock_rate 0 1
 alogic_clk clock_rate dclk logic_clock
-.model logic_clock d_osc(cntl_array=[0 2] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=180)
+.model logic_clock d_osc(cntl_array=[0 2] freq_array=[5e6 5e6] duty_cycle=0.5 init_phase=180)
 vlogic_rst logic_rst_n 0 pwl(0 0 500n 0 502n {vdd_logic})
 
 * quantizers, read by the logic just under 1 us after each sampling edge
@@ -22,11 +25,11 @@ acode_in [qh15 qh14 qh13 qh12 qh11 qh10 qh9 qh8 qh7 qh6 qh5 qh4 qh3 qh2 qh1 qh0
 acontrol [dclk drst_n dsampler dh15 dh14 dh13 dh12 dh11 dh10 dh9 dh8 dh7 dh6 dh5 dh4 dh3 dh2 dh1 dh0
 + dl15 dl14 dl13 dl12 dl11 dl10 dl9 dl8 dl7 dl6 dl5 dl4 dl3 dl2 dl1 dl0]
 + [dtrack dpreset ddrive] channel_logic
-* the outputs leave 50 ns after the clock, longer than the 45 ns step limit of
+* the outputs leave 100 ns after the clock, longer than the 95 ns step limit of
 * the decks, so that d_cosim never cuts a step short: a cut step could be retried
 * from before a time that icarus had already passed, which the shim reports as an
 * error. the later switch edges only make the first sample after a change stricter
-.model channel_logic d_cosim delay=50n simulation="ivlng" sim_args=["$ROOT/build/cosim/channel_logic.vvp"]
+.model channel_logic d_cosim delay=100n simulation="ivlng" sim_args=["$ROOT/build/cosim/channel_logic.vvp"]
 
 * switch controls, through the fixture's 1 kohm
 aswitch_out [dtrack dpreset ddrive] [track_src preset_src drive_src] switch_level

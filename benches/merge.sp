@@ -8,16 +8,20 @@ nevrange merge staircase under merge_ctrl
 .include $ROOT/spice/sample_hold.spice
 .include $ROOT/spice/nevrange.spice
 
-.save v(src) v(ain) v(vcm) v(clk) v(samp_high) v(samp_low) v(track) v(drive) v(xdut.sum_low) v(xdut.xhold.hold)
-.tran 45n {stop_time}
+.save v(src_ideal) v(ain) v(vcm) v(clk) v(samp_high) v(samp_low) v(track) v(drive) v(xdut.sum_low) v(xdut.xhold.hold)
+.tran 95n {stop_time}
 
 .control
 set num_threads=1
 run
 let sum_low = v(xdut.sum_low)
+
+* the staircase is scored from the source ahead of its 50 ohm, whose only
+* moves are the steps themselves
+let source = v(src_ideal)
 set wr_singlescale
 set wr_vecnames
-wrdata merge.txt v(src) v(ain) v(vcm) v(clk) v(samp_high) v(samp_low) v(track) v(drive) sum_low
+wrdata merge.txt source v(ain) v(vcm) v(clk) v(samp_high) v(samp_low) v(track) v(drive) sum_low
 
 * hold against vcm as sw2 closes
 meas tran hold_first find v(xdut.xhold.hold) when v(drive)=0.7 rise=1 > /dev/null

@@ -9,7 +9,7 @@ nevrange thd, 1.9 V 5 kHz through the filter, hold engaged under merge_ctrl
 .include $ROOT/spice/nevrange.spice
 
 .save v(ain) v(vcm) v(clk) v(out_high) v(samp_high) v(drive) v(xdut.sum_low)
-.tran 45n {stop_time}
+.tran 95n {stop_time}
 
 .control
 set num_threads=1

@@ -265,10 +265,12 @@ transistor channel under ``merge_ctrl`` through d_cosim.
    * - 26
      - The levers first named for CI's time saved too little.
      - blocks landing
-     - The cosimulation's output delay is 50 ns with a 45 ns step cap, and
-       ``thd`` without the hold is its own deck with no logic and a 100 ns
-       cap. At tt on one netlist ``merge`` moved from 0.3156 % to 0.3197 % and
-       ``thd`` by 0.03 dB.
+     - ``thd`` without the hold is its own deck with no logic; the logic's
+       clock comes from a 5 MHz tick whose every edge is a rising edge, with a
+       100 ns output delay and a 95 ns step cap, so ngspice stops only on tick
+       edges; the bench quantizer forms each code once. At tt on the whole
+       extracted core ``merge`` moved from 0.3366 % to 0.3448 % (stricter) and
+       ``thd`` by 0.02 dB.
      - the ledger in the README
      - now
    * - 27

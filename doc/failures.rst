@@ -146,7 +146,7 @@ Icarus time reversal
    as an error, which voids the run. Fix: d_cosim's output delay is 25 ns,
    longer than the 20 ns step limit, so outputs are always scheduled without a
    cut step. The switches then move 25 ns after the clock edge. The delay is
-   now 50 ns with a 45 ns step limit, for CPU time.
+   now 100 ns with a 95 ns step limit, for CPU time (next entries).
 
 One Icarus run per ngspice run
    A d_cosim simulation cannot start again after ``reset``, so the ``thd``
@@ -221,3 +221,24 @@ A second row for pga_low
    right of C_FB_L, would put three of R_IN_L's five units in one row and two
    in the other, so R_IN_L and R_FB_L would no longer share a centroid. The
    block keeps its single row, and the empty area stays.
+
+Digital events and time steps
+   ngspice stops at every digital event: at each input edge of d_cosim and
+   again one output delay later, whether or not an output changes. With the
+   10 MHz clock's two edges and a 50 ns delay, ``merge`` at tt took 71,065
+   time points, half of them under 1 ns. Fix: the wrapper makes each edge of a
+   5 MHz tick a rising edge of the 10 MHz logic clock, and the output delay is
+   one tick (100 ns), so every stop falls on a tick edge. ``merge`` then takes
+   53,874 points and 27 % less CPU time.
+
+Quantizer expressions
+   Each bit of the bench quantizer computed the whole code twice in its own
+   B-source, on every iteration of every time point, and the two quantizers
+   took about a third of ``merge``'s time. Fix: the code is formed once, on a
+   node of its own, and each bit divides that node.
+
+Step detection on the loaded source
+   ``merge`` found the staircase's steps where ``src``, behind the 50 Ohm,
+   moved by more than 1 mV between saved points. With 95 ns steps the settling
+   tail behind each step also did, so 16 fewer samples were scored. Fix: the
+   deck writes the source ahead of the 50 Ohm, which moves only at the steps.

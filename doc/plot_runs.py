@@ -23,7 +23,7 @@ SIZE = (6.0, 3.4)
 def merge_error(folder, axes):
     wave = wavefile.read(os.path.join(folder, "merge.txt"))
     record = merge.read_record(os.path.join(folder, "logic.txt"))
-    time, source, ain, vcm, clock = wavefile.need(wave, "time", "src", "ain", "vcm", "clk")
+    time, source, ain, vcm, clock = wavefile.need(wave, "time", "source", "ain", "vcm", "clk")
     instants = merge.matching_edges(record[:, 0], wavefile.falling_edges(time, clock))
     vin = wavefile.at(time, ain - vcm, instants)
     low = record[:, 4].astype(bool)

@@ -119,7 +119,7 @@ def score(instants, vin, merged, range_low, steps):
 def measure(folder):
     wave = wavefile.read(os.path.join(folder, "merge.txt"))
     record = read_record(os.path.join(folder, "logic.txt"))
-    time, source, ain, vcm, clock, drive = wavefile.need(wave, "time", "src", "ain", "vcm", "clk", "drive")
+    time, source, ain, vcm, clock, drive = wavefile.need(wave, "time", "source", "ain", "vcm", "clk", "drive")
     if np.max(drive) <= 0:
         raise DataError("drive never rises")
     instants = matching_edges(record[:, 0], wavefile.falling_edges(time, clock))

@@ -9,13 +9,13 @@ CODES_PER_VOLT = 32768 / 1.6
 CLOCK_LATE = 60e-9
 
 
-def staircase(levels, dwell=None):
+def staircase(levels, dwell=None, step=0.1e-6):
     dwell = np.ones(len(levels)) if dwell is None else np.asarray(dwell, dtype=float)
-    time = np.arange(0, LEVEL * dwell.sum(), 0.1e-6)
+    time = np.arange(0, LEVEL * dwell.sum(), step)
     starts = np.concatenate(([0.0], np.cumsum(dwell)[:-1])) * LEVEL + 2.8e-6
     starts[0] = 0.0
     vin = np.asarray(levels)[np.searchsorted(starts, time, side="right") - 1]
-    wave = {"time": time, "v(src)": 2.5 + vin, "v(ain)": 2.5 + vin, "v(vcm)": np.full_like(time, 2.5),
+    wave = {"time": time, "source": 2.5 + vin, "v(ain)": 2.5 + vin, "v(vcm)": np.full_like(time, 2.5),
             "v(clk)": clock(time), "v(drive)": 1.8 * (np.abs(vin) > 0.3)}
     return wave, starts
 
@@ -168,3 +168,14 @@ def test_too_few_samples_fails(tmp_path):
     write(tmp_path / "merge.txt", wave)
     (tmp_path / "logic.txt").write_text(logic_record(values, starts, wave["time"][-1]))
     assert_fails(run_script("merge.py", tmp_path))
+
+
+def test_scored_samples_do_not_depend_on_the_time_step():
+    counts = []
+    for step in (0.1e-6, 0.025e-6):
+        wave, starts = staircase(LEVELS, step=step)
+        instants = sample_instants(wave["time"])
+        steps = merge.step_times(wave["time"], wave["source"])
+        assert len(steps) == len(LEVELS)
+        counts.append(np.count_nonzero(merge.since_step(instants, steps) >= merge.SCORE_AFTER))
+    assert counts[0] == counts[1] > 0
