@@ -9,7 +9,6 @@ vtrack track_src 0 0
 vdrive drive_src 0 {vdd_logic * driving}
 vpreset preset_src 0 0
 .include $ROOT/benches/channel.spice
-.include $ROOT/spice/sample_hold.spice
 .include $ROOT/spice/nevrange.spice
 
 * the hold node is forced to vcm, so the forcing current is the leakage that
