@@ -3,6 +3,7 @@
 python3 doc/ledger.py JOBS OUTPUT [CONFIG ...]
 """
 
+import json
 import os
 import signal
 import subprocess
@@ -118,23 +119,28 @@ def run(jobs, parallel, folder=WORK, make_command=command):
     return seconds
 
 
+CORNER_ORDER = ("tt", "ss_cold", "ss_hot", "ff_hot")
+
+
 def table(seconds, faults, commit):
-    lines = [f"CPU seconds on commit {commit}: each bench at each corner that a row reads it, as "
-             "`signoff sim CONFIG BENCH --corner CORNER -j 1`, and each analog configuration's layout checks "
-             f"as `signoff run CONFIG --only {LAYOUT_CHECKS} -j 1`. Every `signoff sim` extracts the drawn "
-             "blocks again, which `signoff run` does once.", "",
-             "| configuration | bench | corner | CPU s |", "|---|---|---|---|"]
-    totals = {}
-    per_bench = {}
+    """One line a configuration and bench, CPU seconds at each corner, and its CPU minutes."""
+    cells = {}
     for (name, _, bench, corner), (cpu, _) in seconds.items():
-        lines.append(f"| {name} | {bench} | {corner or '(none)'} | {cpu:.0f} |")
-        totals[name] = totals.get(name, 0.0) + cpu
-        per_bench[(name, bench)] = per_bench.get((name, bench), 0.0) + cpu
+        cells.setdefault((name, bench), {})[corner or "(none)"] = cpu
     for name, label, target, bench in faults:
-        cost = per_bench.get((name, bench))
-        figure = f"{cost:.0f}" if cost is not None else "not a bench"
-        lines.append(f"| {name} | fault {label} ({target}) | its row's corners again | {figure} |")
-        totals[name] = totals.get(name, 0.0) + (cost or 0.0)
+        cost = sum(cells.get((name, bench), {}).values()) if bench else None
+        cells[(name, f"fault {label} ({target})")] = {"(none)": cost}
+    lines = [f"CPU seconds on commit {commit}.", "",
+             "| configuration | bench | " + " | ".join(CORNER_ORDER) + " | no corner | CPU-minutes |",
+             "|---|---|" + "---|" * (len(CORNER_ORDER) + 2)]
+    totals = {}
+    for (name, bench), row in sorted(cells.items(), key=lambda item: item[0][0]):
+        known = [value for value in row.values() if value is not None]
+        entries = [f"{row[corner]:.0f}" if row.get(corner) is not None else "" for corner in CORNER_ORDER]
+        loose = row.get("(none)", "")
+        entries.append("not a bench" if loose is None else f"{loose:.0f}" if loose != "" else "")
+        lines.append(f"| {name} | {bench} | " + " | ".join(entries) + f" | {sum(known) / 60:.1f} |")
+        totals[name] = totals.get(name, 0.0) + sum(known)
     lines.append("")
     lines += [f"{name}: {total / 60:.1f} CPU minutes" for name, total in totals.items()]
     lines.append(f"all: {sum(totals.values()) / 60:.1f} CPU minutes")
@@ -154,7 +160,11 @@ def main(arguments):
     faults = [(os.path.splitext(os.path.basename(path))[0], *fault) for path in configs for fault in fault_rows(path)]
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
-    text = table(run(jobs, parallel), faults, commit)
+    seconds = run(jobs, parallel)
+    with open(os.path.join(WORK, "seconds.json"), "w") as handle:
+        json.dump({"commit": commit, "faults": faults,
+                   "runs": [[*job, cpu, wall] for job, (cpu, wall) in seconds.items()]}, handle)
+    text = table(seconds, faults, commit)
     with open(arguments[1], "w") as handle:
         handle.write(text)
     print(text)

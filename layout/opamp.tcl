@@ -200,6 +200,119 @@ proc cap_column {k} {
     return [list [expr {$left + $::cap_side / 2.0 + 0.2}] [expr {$left + $::cap_side + 1.6}]]
 }
 
+# a PGA: the row of equal units centred on y = 0 with metal2 tracks in the
+# channels above and below it, the op-amp below its left end, the feedback
+# capacitor array beside the op-amp with its top plates joined on the line of
+# sum. Units 0 and last are dummies; input_units runs from ain to sum and
+# feedback_units from sum to fb, the input string's first joint on input_side
+proc draw_pga {last input_units feedback_units input_side columns} {
+    global pitch cap_side cap_x cap_half_width
+    set pitch 7.0
+    set pad 37.02
+    set inner 40.5
+    set outer 43.0
+    set fb_track 45.5
+    set sum_line -46.5
+    set sum_x -4.5
+    set amp_x -8.34
+    set amp_y -167.36
+    set cap_half_width [cap_half_width $columns $cap_side]
+    set cap_half_height [cap_half_height $columns $cap_side]
+    set cap_x [expr {$amp_x + 122.34 + $cap_half_width}]
+    set cap_y [expr {$sum_line - 1.4 - $cap_half_height}]
+    set cap_bottom_line [expr {$cap_y - $cap_half_height - 1.4}]
+    set fb_x [expr {$cap_x + $cap_half_width + 2.5}]
+    set ring_left -14.0
+    set ring_right [expr {max([unit_x $last] + 9.0, $fb_x + 4.0)}]
+    set ring_top 48.5
+    set ring_bottom [expr {min($amp_y - 4.14, $cap_bottom_line - 4.0)}]
+
+    place opamp $amp_x $amp_y
+
+    # every unit gets the same stubs, from both heads to the outer tracks
+    set unit [generate sky130_fd_pr__res_high_po_5p73 l 70 guard 0]
+    for {set i 0} {$i <= $last} {incr i} {
+        set x [unit_x $i]
+        place $unit $x 0
+        vertical metal1 $x [expr {$pad - 1.0}] [expr {$outer + 0.5}] 1
+        vertical metal1 $x [expr {-$outer - 0.5}] [expr {1.0 - $pad}] 1
+    }
+
+    string_wire $input_units $input_side $outer
+    string_wire $feedback_units bottom $inner
+
+    # dummies on vss, out to the ring
+    foreach i [list 0 $last] {
+        set x [unit_x $i]
+        set edge [expr {$i == 0 ? $ring_left : $ring_right}]
+        foreach y [list $outer [expr {-$outer}]] {
+            horizontal metal1 $y [expr {min($x, $edge)}] [expr {max($x, $edge)}] 1
+        }
+    }
+
+    # the generator joins the units of each column only, so the top plates
+    # (sum) are joined above the array and the bottom plates (fb) below it
+    set cap [generate sky130_fd_pr__cap_mim_m3_1 w $cap_side l $cap_side nx $columns ny $columns]
+    place $cap $cap_x $cap_y
+    set top_edge [expr {$cap_y + $cap_half_height}]
+    set bottom_edge [expr {$cap_y - $cap_half_height}]
+    for {set k 0} {$k < $columns} {incr k} {
+        lassign [cap_column $k] plate strip
+        vertical metal4 $plate [expr {$top_edge - 0.1}] [expr {$sum_line + 0.5}] 0.52
+        vertical metal4 $strip [expr {$cap_bottom_line - 0.5}] [expr {$bottom_edge + 0.1}] 0.52
+    }
+    lassign [cap_column 0] first_plate first_strip
+    lassign [cap_column [expr {$columns - 1}]] last_plate last_strip
+    horizontal metal4 $sum_line [expr {$first_plate - 0.26}] [expr {$last_plate + 0.26}] 1
+    horizontal metal4 $cap_bottom_line [expr {$first_strip - 0.26}] [expr {$last_strip + 0.26}] 1
+
+    # sum: the sum ends of both strings, down the left of the row to the
+    # op-amp's inverting input, and across above the op-amp to the top plates
+    set input_sum [lindex $input_units end]
+    set feedback_sum [lindex $feedback_units 0]
+    head $input_sum top $outer
+    head $feedback_sum top $outer
+    track $sum_x [unit_x [expr {max($input_sum, $feedback_sum)}]] $outer
+    vertical metal2 $sum_x [expr {$amp_y + 118.56}] [expr {$outer + 0.5}] 1
+    track $sum_x $first_plate $sum_line
+    square metal3 $first_plate $sum_line 0.5
+    via2 $first_plate $sum_line
+    via3 $first_plate $sum_line
+
+    # fb: the far end of the feedback string, across above the row on metal3
+    # and down the right of the array to the bottom plates
+    set x [unit_x [lindex $feedback_units end]]
+    head [lindex $feedback_units end] top $outer
+    vertical metal2 $x [expr {$outer - 0.5}] [expr {$fb_track + 0.5}] 1
+    via2 $x $fb_track
+    horizontal metal3 $fb_track [expr {min($x, $fb_x) - 0.5}] [expr {max($x, $fb_x) + 0.5}] 1
+    vertical metal3 $fb_x [expr {$cap_bottom_line - 0.5}] [expr {$fb_track + 0.5}] 1
+    horizontal metal3 $cap_bottom_line [expr {$last_strip - 0.5}] [expr {$fb_x + 0.5}] 1
+    via3 $last_strip $cap_bottom_line
+
+    # ain: the free end of the input string out to the right edge
+    set ain_unit [lindex $input_units 0]
+    set ain_y [expr {$input_side eq "top" ? -$outer : $outer}]
+    head $ain_unit [expr {$input_side eq "top" ? "bottom" : "top"}] $outer
+    horizontal metal2 $ain_y [expr {[unit_x $ain_unit] - 0.5}] $ring_right 1
+
+    ring $ring_left $ring_bottom $ring_right $ring_top
+
+    # op-amp's vss onto the ring
+    rect metal2 $ring_left [expr {$amp_y + 30.45}] [expr {$amp_x + 1}] [expr {$amp_y + 34.45}]
+    via1 [expr {$ring_left + 1}] [expr {$amp_y + 32.45}]
+
+    # ports in the order of the schematic, the op-amp's pins run out to the left edge
+    pin ain 1 metal2 [expr {$ring_right - 1}] [expr {$ain_y - 0.5}] $ring_right [expr {$ain_y + 0.5}]
+    pin vcm 2 metal2 $ring_left [expr {$amp_y + 88.34}] [expr {$amp_x + 1}] [expr {$amp_y + 88.84}]
+    pin out 3 metal2 [expr {$amp_x + 99.0}] [expr {$amp_y + 118.56}] [expr {$amp_x + 100.0}] [expr {$amp_y + 119.36}]
+    pin fb 4 metal3 [expr {$fb_x - 0.5}] 0 [expr {$fb_x + 0.5}] 2
+    pin sum 5 metal2 [expr {$sum_x - 0.5}] 0 [expr {$sum_x + 0.5}] 2
+    pin ibias 6 metal2 $ring_left [expr {$amp_y + 36}] [expr {$amp_x + 1}] [expr {$amp_y + 36.5}]
+    pin vdd 7 metal2 $ring_left [expr {$amp_y + 6.15}] [expr {$amp_x + 1}] [expr {$amp_y + 7.15}]
+    pin vss 8 metal1 $ring_left $ring_bottom [expr {$ring_left + 2}] [expr {$ring_bottom + 2}]
+}
+
 proc draw_opamp {} {
     global device
     set units [lindex [units] 0]

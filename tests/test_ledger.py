@@ -72,14 +72,14 @@ def test_failing_job_fails_and_stops_the_others(tmp_path):
 
 
 def test_table_sums_each_configuration():
-    seconds = {("nevrange", "", "merge", "tt"): (120.0, 1), ("nevrange", "", "logic", None): (60.0, 1),
-               ("pga_low", "", "gain", "tt"): (30.0, 1)}
+    seconds = {("nevrange", "", "merge", "tt"): (120.0, 1), ("nevrange", "", "merge", "ff_hot"): (180.0, 1),
+               ("nevrange", "", "logic", None): (60.0, 1), ("pga_low", "", "gain", "tt"): (30.0, 1)}
     text = ledger.table(seconds, [], "abc1234")
-    assert "| nevrange | merge | tt | 120 |" in text
-    assert "| nevrange | logic | (none) | 60 |" in text
-    assert "nevrange: 3.0 CPU minutes" in text
+    assert "| nevrange | merge | 120 |  |  | 180 |  | 5.0 |" in text
+    assert "| nevrange | logic |  |  |  |  | 60 | 1.0 |" in text
+    assert "nevrange: 6.0 CPU minutes" in text
     assert "pga_low: 0.5 CPU minutes" in text
-    assert "all: 3.5 CPU minutes" in text
+    assert "all: 6.5 CPU minutes" in text
     assert "abc1234" in text
 
 
@@ -87,6 +87,6 @@ def test_fault_costs_its_benches_corners_again():
     seconds = {("nevrange", "", "gain", "tt"): (10.0, 1), ("nevrange", "", "gain", "ss_cold"): (20.0, 1)}
     faults = [("nevrange", "cap_unit", "spec:pole_match", "gain"), ("nevrange", "array_dummy", "lvs", None)]
     text = ledger.table(seconds, faults, "abc1234")
-    assert "| nevrange | fault cap_unit (spec:pole_match) | its row's corners again | 30 |" in text
-    assert "fault array_dummy (lvs) | its row's corners again | not a bench |" in text
+    assert "| nevrange | fault cap_unit (spec:pole_match) |  |  |  |  | 30 | 0.5 |" in text
+    assert "| nevrange | fault array_dummy (lvs) |  |  |  |  | not a bench | 0.0 |" in text
     assert "nevrange: 1.0 CPU minutes" in text
