@@ -81,9 +81,9 @@ offsets: all
 # thd budget of the merged code on the model at tt; the mismatch figures are the
 # gain row's |mean| + 3 sigma and the offset difference's 3 sigma and mean at tt
 # from the ci run that the datasheet names
-BUDGET_MISMATCH_PCT ?= -0.263
-BUDGET_OFFSET_MV ?= 6.17
-BUDGET_OFFSET_MEAN_MV ?= -0.46
+BUDGET_MISMATCH_PCT ?= 0.291
+BUDGET_OFFSET_MV ?= 6.46
+BUDGET_OFFSET_MEAN_MV ?= 0.658
 
 budget: all
 	signoff sim $(CONFIG) model --corner tt

@@ -9,8 +9,9 @@ about ``vcm`` to +-1.6 V at ``out_high``, and the low range maps +-0.25 V to
 outside the channel, and the range-select logic ``merge_ctrl`` passes on the
 low range's code while the input lies inside the low range, else the high
 range's code shifted left by three bits. The merged code has 19 bits, and the
-channel reaches 14.2 to 14.7 dB more dynamic range than the high range
-alone with the same converter.
+channel reaches 13.9 to 14.5 dB more dynamic range than the high range
+alone with the same converter. The whole analog core is drawn, and every
+figure below on transistors comes from the extracted core.
 
 .. code-block:: text
 
@@ -31,9 +32,12 @@ Both PGAs are resistive inverting amplifiers on Miller two-stage op-amps,
 with res_high_po unit resistors and cap_mim_m3_1 feedback capacitors. R_IN_H
 is 10 units and R_FB_H 8, R_IN_L 5 units and R_FB_L 32, so the gains are
 -0.8 and -6.4. Each feedback network carries a capacitor in parallel with the
-same time constant in both ranges, which places one pole near 175 kHz
-(170 to 186 kHz at tt in the run below) and keeps the two ranges nearly in
-phase at the handover.
+same time constant in both ranges, which places one pole near 178 kHz at tt
+(132 to 223 kHz over the corners) and keeps the two ranges in phase at the
+handover: the low range's pole lies within 0.7 % of the high range's at every
+corner. The C_FB_L unit is slightly smaller than a quarter of C_FB_H's share,
+because the op-amp's own bandwidth lengthens the low range's time constant
+more, at its larger noise gain.
 
 While the input lies inside the low range, ``sum_low`` is a virtual ground and
 follower F1 tracks it onto the 20 pF hold capacitor through SW1. As the input
@@ -88,12 +92,15 @@ clears hold valid, the hold is preset from ``vcm`` for one conversion, and SW2
 drives in the conversion after that. The samples between the step and SW2's
 closing are those of a plain merged channel, whose filter node carries the
 saturated range's nonlinear current, and the high range converts that node
-correctly. When SW2 closes, 1.43 us after a sample, the filter node moves to its
-linear value, by 59.8 mV for a step to -1.9 V at tt. The next sample, 3.57 us
-after the closing, still carries the settling of the filter and the high PGA,
-and it sets the ``merge`` figure at every corner: 0.316 % of full scale at tt
-and 0.441 % at ss_hot (extracted, the run named under Electrical
-characteristics). At tt the sample after it reads 0.09 %.
+correctly. When SW2 closes, 1.5 us after a sample, the filter node moves to its
+linear value, by about 52 mV over the next 2 us for a step to -1.9 V at tt.
+The next sample, 3.5 us after the closing, still carries the settling of the
+filter and the high PGA, and it sets the ``merge`` figure at every corner:
+0.345 % of full scale at tt and 0.480 % at ss_hot (extracted core, the run
+named under Electrical characteristics). In the benches the logic's switch
+outputs leave 100 ns after each clock edge, later than the logic itself would
+drive them, which leaves this sample less time and makes the figure
+pessimistic.
 
 Droop over a long excursion
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -101,9 +108,12 @@ Droop over a long excursion
 While the input stays outside the low range the hold cannot be refreshed.
 The hold side of SW1 is one pfet whose n-well is driven by F2's output, so
 the junction sees only F2's offset, and the measured droop is at most
-0.114 mV/s at 125 C (ff_hot, extracted). After a 10 s excursion the held
-virtual ground is then off by 1.1 mV, and the current error through R_IN_L
-moves ``ain`` by about a twenty-first of that, near 50 uV.
+0.126 mV/s at 125 C (ff_hot, extracted core). After a 10 s excursion the held
+virtual ground is then off by 1.3 mV, and the current error through R_IN_L
+moves ``ain`` by about a twenty-first of that, near 60 uV. A 6.7 pF
+capacitor from ``guard`` to ``vss`` keeps ``guard`` from dipping when SW2
+closes onto a summing node far from the hold, which would otherwise
+forward-bias the hold pfet's drain into its well.
 
 Ports
 -----
@@ -223,18 +233,18 @@ Electrical characteristics
 --------------------------
 
 Every figure in this section comes from one run of ``.ci/run`` in a fresh
-clone with an empty HOME, on commit 693a223, in which ``signoff run`` ended in
-SIGNOFF PASS for ``signoff/nevrange.toml`` and for ``signoff/pga_low.toml``.
-An earlier run on commit ce55e55, before the ``model`` bench printed noise,
-gave the same figures.
-Min and max are taken over the corners tt, ss_cold (ss, 4.5 V, -40 C, high
-passives), ss_hot (ss, 4.5 V, 125 C, high passives) and ff_hot (ff, 5.5 V,
-125 C, low passives), with the corner in parentheses, and typ is tt.
-"Extracted" means the extracted ``pga_low`` (capacitance only) with every other
-block from its schematic, "layout" the extracted ``pga_low`` alone, and
-"model" the real-number model with its parameters from block runs at the same
-corner. Gain, offset and noise are referred to ``ain``, and percentages of
-full scale are of 1.6 V at the output of the range in use.
+clone with an empty HOME, on commit CIRUN, in which ``signoff run`` ended in
+SIGNOFF PASS for every configuration in ``signoff/``. Min and max are taken
+over the corners tt, ss_cold (ss, 4.5 V, -40 C, high passives), ss_hot (ss,
+4.5 V, 125 C, high passives) and ff_hot (ff, 5.5 V, 125 C, low passives),
+with the corner in parentheses, and typ is tt. "Extracted core" means every
+drawn block (``pga_high``, ``pga_low``, ``sample_hold``, ``bias_gen``)
+extracted from its layout, capacitance only, under the hand-written top level;
+"layout" means the extracted block alone in its own configuration, and
+"model" the real-number model with its parameters from block runs and the
+channel's poles at the same corner. Gain, offset and noise are referred to
+``ain``, and percentages of full scale are of 1.6 V at the output of the
+range in use.
 
 .. list-table::
    :header-rows: 1
@@ -248,179 +258,228 @@ full scale are of 1.6 V at the output of the range in use.
      - Limit
      - Netlist, bench
    * - Merge error, worst settled sample of the staircase under ``merge_ctrl``
-     - 0.233 (ff_hot)
-     - 0.316
-     - 0.441 (ss_hot)
+     - 0.256 (ff_hot)
+     - 0.345
+     - 0.480 (ss_hot)
      - % FS
      - at most 0.5
-     - extracted, ``merge``
+     - extracted core, ``merge``
    * - Settled samples inside the low range taken from the high range
      - 0
      - 0
      - 0
      -
      - 0
-     - extracted, ``merge``
+     - extracted core, ``merge``
    * - THD at ``out_high``, 1.9 V 5 kHz, hold engaged (1)
-     - -101.9 (ss_cold)
-     - -101.4
-     - -98.7 (ff_hot)
+     - -106.2 (tt)
+     - -106.2
+     - -102.3 (ss_hot)
      - dBc
      - at most -80, stretch -90 at tt
-     - extracted, ``thd``
+     - extracted core, ``thd``
    * - THD at ``out_high``, the same without the hold (1)
      - -49.6 (ss_hot)
      - -47.4
      - -46.0 (ff_hot)
      - dBc
-     -
-     - extracted, ``thd``
+     - at least -60 (project row)
+     - extracted core, ``thd_nohold``
    * - THD of the ADC stand-in's held value, hold engaged (1)
-     - -88.5 (ff_hot)
-     - -83.7
-     - -82.4 (ss_cold)
+     - -88.0 (ff_hot)
+     - -83.8
+     - -82.5 (ss_cold)
      - dBc
      -
-     - extracted, ``thd``
+     - extracted core, ``thd``
    * - Nonlinear part of ``sum_low`` while driving, peak to peak
-     - 4.38 (ss_cold)
-     - 4.56
-     - 4.75 (ss_hot)
+     - 2.37 (ss_cold)
+     - 2.53
+     - 2.89 (ss_hot)
      - mV
      -
-     - extracted, ``thd``
+     - extracted core, ``thd``
    * - High-range gain, mean of 30 mismatch samples
-     - 0.79994 (ff_hot)
-     - 0.79996
-     - 0.79997 (ss_cold)
+     - 0.79984 (tt, ff_hot)
+     - 0.79984
+     - 0.79988 (ss_cold)
      - V/V
      -
-     - extracted, ``gain``
+     - extracted core, ``gain``
    * - Low-range gain, mean of 30 mismatch samples
-     - 6.3974 (ff_hot)
-     - 6.3978
-     - 6.3980 (ss_cold)
+     - 6.3986 (ff_hot)
+     - 6.3989
+     - 6.3993 (ss_cold)
      - V/V
      -
-     - extracted, ``gain``
+     - extracted core, ``gain``
    * - Gain mismatch against eight times the high range, \|mean\| + 3 sigma
-     - -0.2622 (ss_cold)
-     - -0.2633
-     - -0.2657 (ff_hot)
+     - -0.290 (ff_hot)
+     - +0.291
+     - +0.293 (ss_cold)
      - %
      - within +-0.5
-     - extracted, ``gain``
+     - extracted core, ``gain``
+   * - High range's pole from ``ain``, -3 dB
+     - 132.3 (ss_hot)
+     - 178.1
+     - 221.3 (ff_hot)
+     - kHz
+     -
+     - extracted core, ``gain``
+   * - Low range's pole against the high range's
+     - -0.59 (ss_cold)
+     - +0.08
+     - +0.67 (ff_hot)
+     - %
+     - within +-2 (project row), stretch +-1
+     - extracted core, ``gain``
+   * - Gain of the drawn ``pga_high`` against -0.8
+     - -0.007 (ss_cold)
+     - -0.008
+     - -0.010 (ff_hot)
+     - %
+     - within +-0.25
+     - layout, ``pga_high_gain``
    * - Gain of the drawn ``pga_low`` against -6.4
-     - -0.0106 (ss_cold)
-     - -0.0127
-     - -0.0188 (ff_hot)
+     - -0.011 (ss_cold)
+     - -0.013
+     - -0.019 (ff_hot)
      - %
      - within +-0.25
      - layout, ``pga_low_gain``
+   * - ``sum`` driven by F2 through SW2 against its value as SW1 opened
+     - -3.29 (ss_hot)
+     - -2.01 to +2.38
+     - +3.61 (ss_hot)
+     - mV
+     - within +-10
+     - layout, ``sample_hold_drive``
+   * - Bias outputs against their values at tt (10 uA, 15 uA for F2)
+     - 0.668 (ss_cold)
+     - 1.002
+     - 1.613 (ff_hot)
+     -
+     - 0.6 to 1.8
+     - layout, ``bias_gen_currents``
    * - Input-offset difference before trim, low less high, 3 sigma
-     - 5.85 (ff_hot)
-     - 6.17
-     - 6.53 (ss_cold)
+     - 6.03 (ff_hot)
+     - 6.46
+     - 6.93 (ss_cold)
      - mV
      -
-     - extracted, ``gain``
+     - extracted core, ``gain``
    * - Low-range noise, 10 Hz to 100 kHz, flicker included
-     - 9.67 (ss_cold)
+     - 9.68 (ss_cold)
      - 10.06
-     - 12.04 (ss_hot)
+     - 12.02 (ss_hot)
      - uV rms
      - at most 18
-     - extracted, ``noise``
+     - extracted core, ``noise``
    * - Low range's sampled noise (2)
-     - 15.9 (ss_cold)
-     - 18.5
-     - 21.8 (ff_hot)
+     - 16.0 (ss_cold)
+     - 18.7
+     - 22.0 (ff_hot)
      - uV rms
      -
-     - extracted, ``dr``
+     - extracted core, ``dr``
    * - High range's sampled noise (2)
-     - 74.5 (ss_cold)
-     - 88.3
-     - 102.8 (ff_hot)
+     - 72.0 (ss_cold)
+     - 85.3
+     - 98.9 (ff_hot)
      - uV rms
      -
-     - extracted, ``dr``
+     - extracted core, ``dr``
    * - Low range's noise with the ADC's, from model records
-     - 17.5 (ss_cold)
-     - 20.0
-     - 23.0 (ff_hot)
+     - 17.6 (ss_cold)
+     - 20.1
+     - 23.1 (ff_hot)
      - uV rms
      -
      - model, ``dr``
    * - High range's noise with the ADC's, from model records
-     - 95.2 (ss_cold)
-     - 106.7
-     - 119.2 (ff_hot)
+     - 93.0 (ss_cold)
+     - 104.3
+     - 116.0 (ff_hot)
      - uV rms
      -
      - model, ``dr``
    * - Dynamic range of the high range alone, full-scale sine
-     - 81.5 (ff_hot)
-     - 82.5
-     - 83.4 (ss_cold)
+     - 81.7 (ff_hot)
+     - 82.6
+     - 83.6 (ss_cold)
      - dB
      -
      - model, ``dr``
    * - Dynamic range of the merged channel, full-scale sine
-     - 95.8 (ff_hot)
+     - 95.7 (ff_hot)
      - 97.0
-     - 98.2 (ss_cold)
+     - 98.1 (ss_cold)
      - dB
      -
      - model, ``dr``
    * - Dynamic-range gain of the merged channel
-     - 14.20 (ss_hot)
-     - 14.55
-     - 14.74 (ss_cold)
+     - 13.88 (ss_hot)
+     - 14.31
+     - 14.48 (ss_cold)
      - dB
      - at least 8, stretch 12
      - model, ``dr``
    * - Hold-node droop at 125 C
-     - 0.046 (ss)
+     - 0.041 (ss)
      - 0.076
-     - 0.114 (ff)
+     - 0.126 (ff)
      - mV/s
      - at most 5
-     - extracted, ``droop``
+     - extracted core, ``droop``
+   * - Hold capacitance with everything on the node
+     - 18.7 (ff)
+     - 21.0
+     - 23.5 (ss)
+     - pF
+     -
+     - extracted core, ``droop``
    * - Recovery from saturation to 0.05 % of full scale, both signs
-     - 6.30 (ff_hot)
-     - 7.97
-     - 10.83 (ss_hot)
+     - 5.99 (ff_hot)
+     - 7.58
+     - 10.32 (ss_hot)
      - us
      - at most 15
-     - extracted, ``recovery``
+     - extracted core, ``recovery``
    * - Supply current from ``vdd``, input at ``vcm``, clocks running
      -
-     - 1.128
+     - 1.131
      -
      - mA
      - at most 1.7 at tt
-     - extracted, ``supply``
-   * - Least phase margin of the four feedback loops
-     - 69.4 (ff_hot)
-     - 75.1
-     - 78.5 (ss_hot)
+     - extracted core, ``supply``
+   * - Least phase margin of the four feedback loops (F2's at every corner)
+     - 59.1 (ff_hot)
+     - 66.1
+     - 72.8 (ss_cold)
      - deg
      - at least 45
-     - extracted, ``stability``
+     - extracted core, ``stability``
    * - Start-up after a 100 us supply ramp
      - 0
      - 0
      - 0
      - us
      - at most 50
-     - extracted, ``startup``
-   * - Model's low-range gain against the extracted channel's
-     - 0.000008 (ss_cold)
-     - 0.00011
-     - 0.00011 (tt)
+     - extracted core, ``startup``
+   * - Model's low-range gain against the extracted core's
+     - 0.000016 (ss_hot)
+     - 0.000048
+     - 0.00011 (ff_hot)
      - %
      - at most 0.2
+     - model, ``model``
+   * - Model's poles against the extracted core's, each range
+     - 0
+     - 0.00001
+     - 0.00001
+     - %
+     - at most 0.3 (project rows)
      - model, ``model``
    * - Logic bench failures, reset outputs unknown
      - 0
@@ -455,25 +514,31 @@ an estimate: ``.noise`` over the whole band, 1 Hz to 10 GHz, at the stand-in's
 held node while it tracks, referred to ``ain`` by the range's gain. The
 stand-in's tracking switch is replaced in that run by a resistor equal to its
 on-resistance at the corner's operating point, because the kit gives a fully-on
-nfet_g5v0d10v5 negative thermal noise. That resistor's noise gives the stand-in's
-kT/C.
+nfet_g5v0d10v5 negative thermal noise. That resistor's noise is the
+stand-in's own kT/C on 10 pF (16.6 and 17.0 uV at the two held nodes at tt).
+The figures in the table, and the dynamic ranges built on them, leave it out,
+because the ADC's 45 uV
+rms already holds the converter's own sampling noise; counted twice it would
+overstate the high range's noise more than the low range's. With it, the
+sampled noise at tt reads 18.9 uV (low) and 87.9 uV (high), and ``dr`` prints
+both.
 
-The model tracks the extracted channel beside its gain. At tt its low-range
-pole is 174.0 kHz against 170.2 kHz, its high-range pole 182.9 kHz against
-186.0 kHz, its offsets -0.034 mV (low) and -0.069 mV (high) against
--0.034 mV and -0.066 mV, and its noise with the ADC's, from its own records,
-19.9 uV (low) and 106.5 uV (high) against 19.9 uV and 106.1 uV from the
-transistors' sampled noise with the ADC's added. Over the corners the noise
-figures agree within 0.6 %. The logic maps to 716 sky130hd cells.
+The model takes each range's pole from the extracted core's ac run at the
+corner, and gives it back from a sine through the model within 0.00001 %. At
+tt its offsets read -0.036 mV (low) and -0.073 mV (high) against -0.036 mV
+and -0.070 mV on the extracted core, and its noise with the ADC's, from its
+own records, 20.1 uV (low) and 104.3 uV (high) against 20.1 uV and 103.7 uV
+from the transistors' sampled noise with the ADC's added. Over the corners
+the noise figures agree within 0.7 %. The logic maps to 716 sky130hd cells.
 
 Input-offset difference before trim
 -----------------------------------
 
 The input offset of each range is the value of ``ain`` - ``vcm`` at which its
 output equals ``vcm``. The difference, low range less high range, comes from
-30 mismatch samples a corner of the ``gain`` bench on the extracted channel.
-The run above repeats, to the last digit shown, the table of
-``make offsets`` on commit a828b20.
+30 mismatch samples a corner of the ``gain`` bench on the extracted core, in
+``make offsets`` on commit e90ad5a (``doc/offsets.rst``), which draws the
+same samples as the run above.
 
 .. list-table::
    :header-rows: 1
@@ -482,17 +547,17 @@ The run above repeats, to the last digit shown, the table of
      - Mean (mV)
      - 3 sigma (mV)
    * - tt
-     - -0.460
-     - 6.172
+     - 0.658
+     - 6.460
    * - ss_cold
-     - -0.545
-     - 6.532
+     - 0.661
+     - 6.928
    * - ss_hot
-     - -0.490
-     - 6.042
+     - 0.593
+     - 6.271
    * - ff_hot
-     - -0.345
-     - 5.849
+     - 0.694
+     - 6.029
 
 A digital offset and gain calibration of the merged code is later work.
 
@@ -500,27 +565,28 @@ THD error budget
 ----------------
 
 The budget splits the THD of the merged code among gain mismatch, offset
-mismatch and the residual nonlinear current, for a 0.5 V, 1 kHz sine at the
-source, which crosses the low range's edge four times a period. Each
-contribution was computed on the model, with ``merge_ctrl`` in the loop, on a
-channel with every other contribution removed: the networks matched to an
-exact ratio of eight, both time constants equal, the offsets zero, F2 and SW2
-without resistance, no droop, and no noise. The model's parameters are those
-of the ``model`` bench at tt in the run above, the gain mismatch is the ``gain``
-row's -0.263 % at tt, and the offset mismatch is the 3 sigma and the mean of
-the offset difference at tt. ``make budget`` writes the table with
-``doc/budget.py``, over eight periods of 200 conversions. The THD is that of
-the merged code, so the 16-bit quantization of the high range sets a floor
-near -88 dBc, and the kit's model leaves out the poly resistors' voltage
-coefficient.
+mismatch, the residual nonlinear current and the ranges' unequal poles, for a
+0.5 V, 1 kHz sine at the source, which crosses the low range's edge four times
+a period. Each contribution was computed on the model, with ``merge_ctrl`` in
+the loop, on a channel with every other contribution removed: the networks
+matched to an exact ratio of eight, both poles equal, the offsets zero, F2 and
+SW2 without resistance, no droop, and no noise. The model's parameters are
+those of the ``model`` bench at tt (``make budget`` on commit e90ad5a, the
+same netlists as the run above), with each range's pole from the extracted
+core's ac run; the gain mismatch is the ``gain`` row's +0.291 % at tt, and the
+offset mismatch is the 3 sigma and the mean of the offset difference at tt.
+``make budget`` writes the table with ``doc/budget.py``, over eight periods of
+200 conversions. The THD is that of the merged code, so the 16-bit
+quantization of the high range sets a floor near -87 dBc, and the kit's model
+leaves out the poly resistors' voltage coefficient.
 
 .. include:: thd_budget.rst
 
 Before trim, the offset difference dominates: its 3 sigma step at the
-handover gives -41.8 dBc, and even the mean offset difference gives -64.4 dBc.
-The gain mismatch at 3 sigma gives -67.1 dBc, and the ranges' unequal poles
--76.6 dBc. The residual nonlinear current with the hold engaged stays below
-the quantization floor, against -50.9 dBc for the same ideal channel with the
+handover gives -41.4 dBc, and even the mean offset difference gives -61.2 dBc.
+The gain mismatch at 3 sigma gives -66.2 dBc. The two poles, 0.08 % apart at
+tt, and the residual nonlinear current with the hold engaged both stay at the
+quantization floor, against -50.9 dBc for the same ideal channel with the
 hold gated off. The merged code's THD therefore depends on the offset and
 gain calibration, while the high range's own THD above is set by the channel.
 
@@ -533,38 +599,85 @@ above (``make plots RUN=...``).
 .. figure:: merge_error.png
 
    Merged code error against the input at ``ain``, every settled sample of
-   the ``merge`` staircase at tt, extracted. The outlier near -1.8 V is the
+   the ``merge`` staircase at tt, extracted core. The outlier near -1.8 V is the
    first sample after SW2 closes on the way out of the low range.
 
 .. figure:: thd_spectrum.png
 
    Harmonics of ``out_high`` at the sampling instants for the 1.9 V, 5 kHz
-   sine at tt, extracted, with the hold engaged and gated off. The kit's model
+   sine at tt, extracted core, with the hold engaged (``thd``) and never
+   engaged (``thd_nohold``). The kit's model
    leaves out the poly resistors' voltage coefficient.
 
 .. figure:: noise_spectrum.png
 
    Noise density at each stand-in's held node while tracking, divided by the
-   range's gain from ``ain`` at 1 Hz, at tt, extracted. Above the feedback
+   range's gain from ``ain`` at 1 Hz, at tt, extracted core. Above the feedback
    pole the high range keeps its op-amp's wideband noise up to the stand-in's
    bandwidth.
 
 Layout
 ------
 
-``pga_low`` is drawn by ``layout/pga_low.tcl`` from the kit's Magic device
-generators and measures 289.6 x 220.2 um (63,790 um2). The 5 R_IN_L and
-32 R_FB_L units share one row of 39 equal res_high_po units with a dummy at
-each end, R_IN_L on units placed symmetrically about the centre, so both
-strings share the row's centroid. The op-amp's input pair is common-centroid
-with dummies, its mirror is interdigitated, C_FB_L is four MIM units clear of
-the row and the pair, and taps ring the block. DRC (the kit's KLayout deck and
-Magic, without its density and antenna rules) is clean and LVS matches in the
-run above. Extraction finds 291 fF
-between ``fb`` and ``sum`` beside C_FB_L's 6.58 pF, which moves the low
-range's pole 4.4 % below that of the high range, whose network is still
-simulated from its schematic.
+Each drawn block is one Magic Tcl script in ``layout/`` that places the kit's
+device generators and wires them itself. ``layout/opamp.tcl`` draws the
+op-amp once, as the cell that both PGAs and the sample-and-hold place: its
+input pair is one row M1 M2 M2 M1 of 50 um fingers with a dummy at each end,
+its mirror load M3 M4 M4 M3, its Miller capacitor four MIM units clear of the
+pair, and tap strips keep every diffusion within 15 um of a tap. Wide fingers
+keep the extracted op-amp to 42 devices. DRC (the kit's KLayout deck and
+Magic, without their density and antenna rules) is clean, LVS matches and the
+LEF agrees with the layout for every block in the run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+   * - ``pga_low``
+     - 289.2 x 220.2
+     - 63,707
+   * - ``pga_high``
+     - 259.8 x 222.5
+     - 57,790
+   * - ``sample_hold``
+     - 318.2 x 256.2
+     - 81,552
+   * - ``bias_gen``
+     - 85.9 x 72.2
+     - 6,203
+
+``pga_low`` holds its 5 R_IN_L and 32 R_FB_L units in one row of 39 equal
+res_high_po units with a dummy at each end, R_IN_L on units placed
+symmetrically about the centre, and C_FB_L as four 27.82 um MIM units beside
+the op-amp. ``pga_high`` holds its 10 R_IN_H and 8 R_FB_H units in one row of
+20 with a dummy at each end, each string mirrored about the row's middle, and
+C_FB_H as sixteen 28.5 um MIM units. In each, both strings share the row's
+centroid. Extraction adds about 73 fF a MIM unit across each feedback network
+(1166 fF in ``pga_high``), so the two networks keep their ratio, and the
+smaller C_FB_L unit makes up for the op-amp's bandwidth term at the low
+range's larger noise gain. ``sample_hold`` keeps the hold node short inside a
+ring of ``guard`` metal and well: only SW1's inner pfet (in its own n-well on
+``guard``), F2's gate and the hold capacitor's top plates touch it, and no
+nfet diffusion lies on it. The hold capacitor is twelve 28.7 um MIM units
+(20.0 pF) with their bottom plates on ``vcm``, and the level shifters' thin
+oxide parts sit on ``vdd_logic`` in a corner of their own. ``bias_gen`` draws
+its 1:4 core pair common-centroid with dummies, its two core resistors side
+by side, and its output mirrors in one row of equal fingers.
 
 .. figure:: pga_low_layout.png
 
    ``pga_low``, drawn by ``doc/plot_layout.py`` from ``build/layout/pga_low.gds``.
+
+.. figure:: pga_high_layout.png
+
+   ``pga_high``, from ``build/layout/pga_high.gds``.
+
+.. figure:: sample_hold_layout.png
+
+   ``sample_hold``, from ``build/layout/sample_hold.gds``.
+
+.. figure:: bias_gen_layout.png
+
+   ``bias_gen``, from ``build/layout/bias_gen.gds``.

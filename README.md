@@ -8,6 +8,9 @@ high range maps +-2 V about `vcm` (2.5 V) to +-1.6 V, and the low range maps
 the low range's summing node keeps its saturated amplifier from pulling a
 nonlinear current through the shared filter, so the merged channel gains at
 least 8 dB of dynamic range over the high range alone with the same 16-bit ADC.
+The whole analog core is drawn in Magic (both PGAs, the sample-and-hold and the
+bias generator, on one shared op-amp cell) and every row below simulates it
+extracted.
 
 ```
  source -- 1k --+-- ain --+-- R_IN_H --+-- sum_high --[opamp]-- out_high -- sampler 10 pF
@@ -26,80 +29,176 @@ least 8 dB of dynamic range over the high range alone with the same 16-bit ADC.
 ## Results
 
 The figures come from one run of `.ci/run` in a fresh clone with an empty
-HOME, on commit 693a223: `signoff run` ended in SIGNOFF PASS for both
-`signoff/nevrange.toml` and `signoff/pga_low.toml`, with `signoff/pending`
-empty, in 13 min 3 s on 8 cores. Every transistor row simulates the extracted
-`pga_low` (capacitance only) with the other blocks from their schematics,
-which is what "extracted" means below; signoff's own table words these rows
-"met on the schematic" because those other blocks are not drawn. `merge` and
-`thd` run the transistor channel under `merge_ctrl` in Icarus through d_cosim.
-Worst is over the corners tt, ss_cold, ss_hot and ff_hot. The datasheet,
-`doc/datasheet.rst`, gives min, typical and max of every figure.
+HOME, on commit CIRUN: `signoff run` ended in SIGNOFF PASS for every
+configuration in `signoff/` (`nevrange`, `pga_high`, `pga_low`,
+`sample_hold`, `bias_gen`), with `signoff/pending` empty. Every transistor row
+simulates the whole core extracted from its layout (capacitance only), with
+only the top level `nevrange` and the benches' ADC stand-ins from their
+SPICE; signoff's own table words the channel's rows "met on the schematic"
+because `nevrange` is a configuration of kind models. `merge` and `thd` run
+the channel under `merge_ctrl` in Icarus through d_cosim. Worst is over the
+corners tt, ss_cold, ss_hot and ff_hot. The datasheet, `doc/datasheet.rst`,
+gives min, typical and max of every figure.
 
 | row | limit | at tt | worst, corner | netlist | status |
 |---|---|---|---|---|---|
-| merge_typical: merge error under `merge_ctrl`, share of the active range's full scale | at most 0.5 % | 0.316 % | (tt only) | extracted | met |
-| merge_corners | at most 0.5 % | 0.316 % | 0.441 %, ss_hot | extracted | met |
-| merge_routing (the project's own row): settled samples inside the low range taken from the high range | 0 | 0 | 0 at every corner | extracted | met |
-| thd_hold: high-range THD at `out_high`'s sampling instants, 1.9 V 5 kHz, hold engaged | at most -80 dBc | -101.4 dBc | -98.7 dBc, ff_hot | extracted | met |
-| thd_hold_stretch | at most -90 dBc at tt | -101.4 dBc | | extracted | stretch, met |
-| gain_mismatch: \|mean\| + 3 sigma, 30 samples | within +-0.5 % | -0.263 % | -0.266 %, ff_hot | extracted | met |
-| noise_low: 10 Hz to 100 kHz, referred to ain | at most 18 uV | 10.06 uV | 12.04 uV, ss_hot | extracted | met |
-| droop at 125 C | at most 5 mV/s | 0.076 mV/s | 0.114 mV/s, ff_hot | extracted | met |
-| recovery, both signs, hold offset 0 and +-10 mV | at most 15 us | 7.97 us | 10.83 us, ss_hot | extracted | met |
-| supply current, from the vdd pin | at most 1.7 mA at tt | 1.128 mA | (tt only) | extracted | met |
-| dr_gain: merged dynamic range over the high range's | at least 8 dB | 14.55 dB | 14.20 dB, ss_hot | model, corner noise from extracted | met |
-| dr_gain_stretch | at least 12 dB | 14.55 dB | 14.20 dB, ss_hot | model | stretch, met |
-| stability: least phase margin of four loops | at least 45 deg | 75.1 deg | 69.4 deg, ff_hot | extracted | met |
-| startup after a 100 us ramp | at most 50 us | 0 us | 0 us | extracted | met (bias within 1 % before the ramp ends) |
-| model_agreement: model's low-range gain against the extracted channel's | at most 0.2 % | 0.00011 % | 0.00011 %, tt | model and extracted | met |
+| merge_typical: merge error under `merge_ctrl`, share of the active range's full scale | at most 0.5 % | 0.345 % | (tt only) | extracted core | met |
+| merge_corners | at most 0.5 % | 0.345 % | 0.480 %, ss_hot | extracted core | met |
+| merge_routing (project row): settled samples inside the low range taken from the high range | 0 | 0 | 0 at every corner | extracted core | met |
+| thd_hold: high-range THD at `out_high`'s sampling instants, 1.9 V 5 kHz, hold engaged | at most -80 dBc | -106.2 dBc | -102.3 dBc, ss_hot | extracted core | met |
+| thd_hold_stretch | at most -90 dBc at tt | -106.2 dBc | | extracted core | stretch, met |
+| thd_nohold (project row): the same sine with the hold never engaged | at least -60 dBc | -47.4 dBc | -49.6 dBc, ss_hot | extracted core | met |
+| gain_mismatch: \|mean\| + 3 sigma, 30 samples | within +-0.5 % | +0.291 % | +0.293 %, ss_cold | extracted core | met |
+| pole_match (project row): low range's pole against the high range's | within +-2 % | +0.08 % | +0.67 %, ff_hot (-0.59 %, ss_cold) | extracted core | met |
+| pole_match_stretch | within +-1 % | +0.08 % | +0.67 %, ff_hot | extracted core | stretch, met |
+| noise_low: 10 Hz to 100 kHz, referred to ain | at most 18 uV | 10.06 uV | 12.02 uV, ss_hot | extracted core | met |
+| droop at 125 C | at most 5 mV/s | 0.076 mV/s | 0.126 mV/s, ff_hot | extracted core | met |
+| recovery, both signs, hold offset 0 and +-10 mV | at most 15 us | 7.58 us | 10.32 us, ss_hot | extracted core | met |
+| supply current, from the vdd pin | at most 1.7 mA at tt | 1.131 mA | (tt only) | extracted core | met |
+| dr_gain: merged dynamic range over the high range's | at least 8 dB | 14.31 dB | 13.88 dB, ss_hot | model, corner noise from the extracted core | met |
+| dr_gain_stretch | at least 12 dB | 14.31 dB | 13.88 dB, ss_hot | model | stretch, met |
+| stability: least phase margin of four loops | at least 45 deg | 66.1 deg | 59.1 deg, ff_hot | extracted core | met |
+| startup after a 100 us ramp | at most 50 us | 0 us | 0 us | extracted core | met (bias within 1 % before the ramp ends) |
+| model_agreement: model's low-range gain against the channel's | at most 0.2 % | 0.00005 % | 0.00011 %, ff_hot | model and extracted core | met |
+| model_pole_high, model_pole_low (project rows): the model's poles against the channel's | at most 0.3 % | 0.00001 % | 0.00001 % | model and extracted core | met |
 | logic_bench: failures of the Icarus bench around the model | 0 | 0 | (one run) | RTL | met |
 | logic_reset: output bits unknown after reset | 0 | 0 | (one run) | RTL | met |
 | flow_slack_slow, flow_slack_fast: worst of setup and hold, 5 % derate, routed | at least 0 ns | | 0.441 ns slow, 0.107 ns fast | sky130hd layout | met |
 | flow_violations: routing DRC and antenna | 0 | 0 | (one run) | sky130hd layout | met |
-| pga_low_gain: dc gain of the drawn block against -6.4 | within +-0.25 % | -0.013 % | -0.019 %, ff_hot | layout | met |
-| pga_low drc and lvs | zero errors, a match | | | layout | met |
+| pga_high_gain: dc gain of the drawn block against -0.8 | within +-0.25 % | -0.008 % | -0.010 %, ff_hot | block layout | met |
+| pga_low_gain: dc gain of the drawn block against -6.4 | within +-0.25 % | -0.013 % | -0.019 %, ff_hot | block layout | met |
+| sample_hold_drive: `sum` driven through SW2 against its value as SW1 opened | within +-10 mV | -2.0 to +2.4 mV | -3.3 to +3.6 mV, ss_hot | block layout | met |
+| bias_gen_currents: each output against its value at tt | 0.6 to 1.8 | 1.002 | 0.668, ss_cold; 1.613, ff_hot | block layout | met |
+| drc (the kit's KLayout deck and Magic), lvs, lef of each drawn block | zero errors, a match | | | layout | met |
 
-Other figures of the same run: THD without the hold -47.4 dBc at tt (-45.97
-to -49.6 dBc over the corners) and the stand-in's held value -83.7 dBc with the
-hold at tt, which is the stand-in's own charge injection; each range's sampled
-noise at tt, 18.5 uV (low) and 88.3 uV (high) at `ain`, and with the ADC's
-45 uV in the model records 20.0 uV and 106.7 uV; dynamic ranges of 82.5 dB
-(high range) and 97.0 dB (merged) at tt. Beside its gain, the `model` bench
-prints the model's poles, offsets and noise against the transistors' (at tt a
-low-range pole of 174.0 kHz against 170.2 kHz extracted, and 19.9 uV of noise
-with the ADC's on both sides). The simulated THD leaves out the poly
-resistors' voltage coefficient, which the kit's model does not carry. The
-planted faults `hold_tgate` (a transmission gate on the hold node),
+Other figures of the same run: the stand-in's held value reads -83.8 dBc with
+the hold at tt, which is the stand-in's own charge injection; each range's
+sampled noise at tt, without the stand-in's own kT/C (which the ADC's 45 uV
+already holds), is 18.7 uV (low) and 85.3 uV (high) at `ain`, and 18.9 uV and
+87.9 uV with it; with the ADC's noise the model's records give 20.1 uV and
+104.3 uV and dynamic ranges of 82.6 dB (high range) and 97.0 dB (merged) at
+tt. The poles at tt are 178.05 kHz (high) and 178.20 kHz (low), and the
+model, which takes them from the channel, gives them back within 0.00001 %
+from a sine through it. The simulated THD leaves out the poly resistors'
+voltage coefficient, which the kit's model does not carry.
+
+The planted faults were caught: `cap_unit` (C_FB_L drawn and entered with
+C_FB_H's 28.5 um unit) by pole_match, `sample_hold_guard_well` (the hold
+pfet's well strapped to `vdd`) by droop and by LVS of `sample_hold`,
 `rnet_low_unit` (one R_FB_L unit entered 7 um long in the network's schematic,
-from which the model takes its resistances), `settle_count` (the settle count
-read one conversion late) and `array_dummy` (the end dummy of the resistor row
-wired into R_FB_L) were caught by the rows droop, model_agreement, logic_bench
-and by LVS of `pga_low`.
+from which the model takes its resistances) by model_agreement, `settle_count`
+(the settle count read one conversion late) by logic_bench, and `array_dummy`
+(the end dummy of the resistor row wired into R_FB_L) by LVS of `pga_low`.
 
 The input-offset difference between the ranges before trim, low range less
-high range and referred to `ain`, is -0.46 mV mean and 6.17 mV at 3 sigma at
-tt, and at most 6.53 mV at 3 sigma (ss_cold), from the same run's `gain`
-bench (30 mismatch samples a corner) and, to the digits shown, from
-`make offsets` on commit a828b20 (`doc/offsets.rst`). Before trim this
-difference dominates the THD of the merged code (`doc/thd_budget.rst`, made
-by `make budget` on the model).
+high range and referred to `ain`, is 0.66 mV mean and 6.46 mV at 3 sigma at
+tt, and at most 6.93 mV at 3 sigma (ss_cold), from `make offsets` on commit
+e90ad5a (`doc/offsets.rst`, 30 mismatch samples a corner, the same draws as
+the run above). Before trim this difference dominates the THD of the merged
+code: -41.4 dBc at 3 sigma for a 0.5 V, 1 kHz sine, against -66.2 dBc for the
+gain mismatch and the quantization floor for the poles (`doc/thd_budget.rst`,
+made by `make budget` on the model on commit e90ad5a).
 
-Each block's shortest bench also ran once at six crossed corners outside CI
-(`make crossed`, `doc/crossed_corners.rst`), and none missed a limit.
+The merge figure at every corner is the first sample after SW2 closes on the
+staircase's first exit to -1.9 V (52.5 us), the plan's fast exit, with
+0.020 % of margin at ss_hot. Each block's shortest bench also ran once at six
+crossed corners outside CI on commit fbdccda, before the rest of the core was
+drawn (`make crossed`, `doc/crossed_corners.rst`), and none missed a limit.
+
+## CPU time
+
+CI's CPU time is a budget of its own: a later machine may have two cores
+against CI's limit of two hours. `time bash .ci/run` on commit CIRUN, in the
+run above on eight cores, took CITIME of wall time and CIUSER of CPU
+time (user CIUSER_ONLY, system CISYS). The ledger below comes from `make
+ledger` on commit d1d7d03, eight runs at a time on eight cores, and is laid
+out by `doc/ledger.py` in whole seconds. It runs each bench at every corner
+that a row reads it as a `signoff sim` of its own, and each drawn block's
+layout checks. Every `signoff sim` extracts the four drawn blocks again, which
+`signoff run` does once and which is most of the 30-odd seconds of the
+shortest benches. The `gain` runs hold 30 mismatch samples a corner, and a
+fault is counted at the cost of its row's whole bench, although `cap_unit`
+reruns only the nominal `pole_match` row. The ledger's sum therefore lies
+above what CI spends.
+
+| configuration | bench | tt | ss_cold | ss_hot | ff_hot | no corner | CPU-minutes |
+|---|---|---|---|---|---|---|---|
+| bias_gen | currents | 6 | 6 | 6 | 6 |  | 0.4 |
+| bias_gen | lock,drc,lvs,pex,lef |  |  |  |  | 16 | 0.3 |
+| nevrange | thd | 191 | 185 | 185 | 195 |  | 12.6 |
+| nevrange | thd_nohold | 93 | 91 | 86 | 95 |  | 6.1 |
+| nevrange | gain | 184 | 186 | 185 | 245 |  | 13.3 |
+| nevrange | noise | 37 | 36 | 38 | 32 |  | 2.4 |
+| nevrange | merge | 557 | 529 | 546 | 584 |  | 36.9 |
+| nevrange | droop | 33 | 32 | 33 | 34 |  | 2.2 |
+| nevrange | stability | 42 | 46 | 43 | 40 |  | 2.9 |
+| nevrange | supply | 70 |  |  |  |  | 1.2 |
+| nevrange | recovery | 109 | 111 | 113 | 115 |  | 7.5 |
+| nevrange | startup | 58 | 58 | 64 | 61 |  | 4.0 |
+| nevrange | dr | 50 | 49 | 50 | 49 |  | 3.3 |
+| nevrange | model | 84 | 88 | 81 | 72 |  | 5.4 |
+| nevrange | logic |  |  |  |  | 20 | 0.3 |
+| nevrange | flow |  |  |  |  | 501 | 8.3 |
+| nevrange | fault cap_unit (spec:pole_match) |  |  |  |  | 800 | 13.3 |
+| nevrange | fault sample_hold_guard_well (spec:droop) |  |  |  |  | 132 | 2.2 |
+| nevrange | fault rnet_low_unit (spec:model_agreement) |  |  |  |  | 325 | 5.4 |
+| nevrange | fault settle_count (spec:logic_bench) |  |  |  |  | 20 | 0.3 |
+| pga_high | gain | 8 | 9 | 10 | 10 |  | 0.6 |
+| pga_high | lock,drc,lvs,pex,lef |  |  |  |  | 42 | 0.7 |
+| pga_low | gain | 9 | 8 | 9 | 8 |  | 0.6 |
+| pga_low | lock,drc,lvs,pex,lef |  |  |  |  | 30 | 0.5 |
+| pga_low | fault array_dummy (lvs) |  |  |  |  | not a bench | 0.0 |
+| sample_hold | drive | 31 | 29 | 30 | 28 |  | 2.0 |
+| sample_hold | lock,drc,lvs,pex,lef |  |  |  |  | 65 | 1.1 |
+| sample_hold | fault sample_hold_guard_well (lvs) |  |  |  |  | not a bench | 0.0 |
+
+bias_gen: 0.7 CPU minutes
+nevrange: 127.7 CPU minutes
+pga_high: 1.3 CPU minutes
+pga_low: 1.1 CPU minutes
+sample_hold: 3.0 CPU minutes
+all: 133.8 CPU minutes
+
+The `merge` and `thd` decks run `merge_ctrl` through d_cosim, and ngspice
+stops at every digital event. The logic's 10 MHz clock comes from a 5 MHz
+tick whose every edge is a rising edge, and the cosimulation's outputs leave
+one tick (100 ns) later under a 95 ns step cap, so every stop falls on a tick
+edge. Against the 50 ns delay and 10 MHz clock before, at tt on the whole
+extracted core this took `merge` from 657 to 482 CPU-seconds and `thd` from
+178 to 138, and moved the merge figure from 0.3366 % to 0.3448 %, stricter
+because the switches act later after each clock, and `thd` by 0.02 dB.
+`thd` without the hold is a deck of its own with no logic and a 100 ns step
+cap. The op-amp is drawn with 40 to 50 um fingers, so each extracts as 42
+devices in place of 147.
 
 ## Layout
 
-`pga_low` is drawn by `layout/pga_low.tcl` from the kit's Magic device
-generators and measures 289.6 x 220.2 um (63,790 um2). The 5 R_IN_L and 32
-R_FB_L units share one row of 39 equal units with a dummy at each end, R_IN_L
-on five units placed symmetrically about the centre one, so both strings have
-the row's centroid. The op-amp sits below the row's left end with its input
-pair common-centroid and its mirror interdigitated, each with dummies, and
-C_FB_L sits beside it, clear of the row and the pair. A substrate ring taps
-the block. The picture below is drawn by `make plots`.
+Each drawn block is one Magic Tcl script in `layout/` that places the kit's
+device generators and wires them itself, and writes the block's GDS and LEF
+into `build/layout/`. `layout/opamp.tcl` draws the op-amp once, as the cell
+that both PGAs and the sample-and-hold place, and holds the few drawing
+procedures the scripts share. The pictures are drawn by `make plots`.
+
+| block | size (um) | area (um2) | contents |
+|---|---|---|---|
+| `opamp` | 118.0 x 119.4 | 14,085 | input pair as one row M1 M2 M2 M1 of 50 um fingers with a dummy at each end, mirror M3 M4 M4 M3, Miller capacitor as four MIM units clear of the pair, taps within 15 um of every diffusion |
+| `pga_low` | 289.2 x 220.2 | 63,707 | 39 units in one row, R_IN_L on five units about the centre one, C_FB_L as four 27.82 um MIM units beside the op-amp |
+| `pga_high` | 259.8 x 222.5 | 57,790 | 20 units in one row, R_IN_H and R_FB_H each mirrored about the row's middle, C_FB_H as sixteen 28.5 um MIM units |
+| `sample_hold` | 318.2 x 256.2 | 81,552 | F1 and F2, the preset mux, SW1 and SW2, three level shifters with their thin-oxide parts on `vdd_logic` in one corner, the 20 pF hold as twelve MIM units on `vcm` and a 6.7 pF guard capacitor; the hold node is short, ringed by `guard` and touched by no nfet diffusion |
+| `bias_gen` | 85.9 x 72.2 | 6,203 | the 1:4 core pair common-centroid with dummies, the two core resistors side by side, the output mirrors in one row of equal fingers |
+
+The two feedback networks bring the ranges' poles together by the size of
+their capacitor units: extraction adds about 73 fF a MIM unit across each
+network, and the low range's larger noise gain lengthens its time constant by
+the op-amp's bandwidth term, so C_FB_L's unit is 4.7 % smaller in area than
+C_FB_H's. The block `pga_low` keeps its single row: two rows would split
+R_IN_L's five units three and two, and the strings would no longer share a
+centroid.
 
 ![pga_low layout](doc/pga_low_layout.png)
+![pga_high layout](doc/pga_high_layout.png)
+![sample_hold layout](doc/sample_hold_layout.png)
+![bias_gen layout](doc/bias_gen_layout.png)
 
 ## Running it
 
@@ -116,12 +215,12 @@ make test    # measurement tests, then signoff run on every configuration in sig
 ```
 
 `.ci/run` installs the Python packages, checks the tools and runs `make test`.
-Longer runs are make targets whose results are recorded in `doc/`: `make offsets`
-(the offset table, 30 mismatch samples a corner), `make budget` (the THD budget
-on the model), `make crossed` (each block's shortest bench at crossed corners)
-and `make plots` (the datasheet's pictures from a run, which needs matplotlib).
-`make logic` and `make flow` run the logic's benches and its OpenROAD flow on
-their own.
+Longer runs are make targets whose results are recorded in `doc/` or here:
+`make offsets` (the offset table, 30 mismatch samples a corner), `make budget`
+(the THD budget on the model), `make crossed` (each block's shortest bench at
+crossed corners), `make ledger` (the CPU ledger above) and `make plots` (the
+datasheet's pictures from a run, which needs matplotlib). `make logic` and
+`make flow` run the logic's benches and its OpenROAD flow on their own.
 
 ## Ports
 
@@ -145,17 +244,17 @@ case 9).
 | path | contents |
 |---|---|
 | `cells/` | xschem leaf cells: `opamp`, `bias_gen`, `rnet_high`, `rnet_low`, `tgate`, `tgate_wide`, `hold_switch`, `level_shifter` |
-| `spice/` | hand-written levels: `pga_high`, `pga_low`, `sample_hold`, `nevrange` |
+| `spice/` | hand-written levels: `pga_high`, `pga_low`, `sample_hold` (the schematics that LVS compares) and the top level `nevrange` |
+| `layout/` | `opamp.tcl` and one Magic script for each drawn block; `make layout` writes `build/layout/BLOCK.gds` and `.lef` |
 | `benches/` | ngspice decks, the shared channel fixture, the ADC sampler stand-in, the bench quantizer and the cosimulation wrapper around `merge_ctrl`; `stimuli.py` writes the staircase and the sine into `build/stimuli/` |
 | `meas/` | THD, merge-error and dynamic-range measurements that signoff runs |
 | `rtl/` | `merge_ctrl.sv`, the range-select and hold-timing logic, and its Icarus benches in `rtl/tb/` |
-| `model/` | the real-number SystemVerilog model of the channel with its two 16-bit ADCs, and the `model` bench that takes its parameters from block runs |
+| `model/` | the real-number SystemVerilog model of the channel with its two 16-bit ADCs, and the `model` bench that takes its parameters from block runs and the channel's poles |
 | `flow/` | the logic's run through the kit's stock OpenROAD flow on sky130hd |
 | `corners/` | the crossed-corner configuration, outside CI |
 | `tests/` | tests of the measurements; `tests/cases/` holds their fixed inputs, `tests/faults/` the planted faults |
-| `layout/` | `pga_low.tcl`, the Magic script of the drawn low-range PGA; `make layout` writes `build/layout/pga_low.gds` |
-| `signoff/` | `nevrange.toml` (the channel, kind models) and `pga_low.toml` (the drawn block, kind analog), the locked limits they include, and `pending` |
-| `doc/` | the datasheet, the design review table, design failures, crossed corners, the offset table that `make offsets` writes with `offsets.py`, the THD budget that `make budget` writes with `budget.py`, and the pictures that `make plots` draws |
+| `signoff/` | `nevrange.toml` (the channel, kind models), one configuration of kind analog for each drawn block, the locked limits, and `pending` |
+| `doc/` | the datasheet, the design review table, design failures, crossed corners, the offset table that `make offsets` writes with `offsets.py`, the THD budget that `make budget` writes with `budget.py`, the ledger script, and the pictures that `make plots` draws |
 
 Netlists of the leaf cells are generated by `make netlists` into `build/cells/`,
-and the layout by `make layout`; neither is committed, nor is any extraction.
+and the layouts by `make layout`; neither is committed, nor is any extraction.
