@@ -29,12 +29,13 @@ extracted.
 ## Results
 
 The figures come from one run of `.ci/run` in a fresh clone with an empty
-HOME, on commit CIRUN: `signoff run` ended in SIGNOFF PASS for every
+HOME, on commit f52dae9: `signoff run` ended in SIGNOFF PASS for every
 configuration in `signoff/` (`nevrange`, `pga_high`, `pga_low`,
 `sample_hold`, `bias_gen`), with `signoff/pending` empty. Every transistor row
 simulates the whole core extracted from its layout (capacitance only), with
 only the top level `nevrange` and the benches' ADC stand-ins from their
-SPICE; signoff's own table words the channel's rows "met on the schematic"
+SPICE (the `model` bench also runs the leaf schematics alone for its block
+parameters, and the channel extracted for its gains and poles); signoff's own table words the channel's rows "met on the schematic"
 because `nevrange` is a configuration of kind models. `merge` and `thd` run
 the channel under `merge_ctrl` in Icarus through d_cosim. Worst is over the
 corners tt, ss_cold, ss_hot and ff_hot. The datasheet, `doc/datasheet.rst`,
@@ -108,10 +109,14 @@ drawn (`make crossed`, `doc/crossed_corners.rst`), and none missed a limit.
 ## CPU time
 
 CI's CPU time is a budget of its own: a later machine may have two cores
-against CI's limit of two hours. `time bash .ci/run` on commit CIRUN, in the
-run above on eight cores, took CITIME of wall time and CIUSER of CPU
-time (user CIUSER_ONLY, system CISYS). The ledger below comes from `make
-ledger` on commit d1d7d03, eight runs at a time on eight cores, and is laid
+against CI's limit of two hours. `time bash .ci/run` on commit f52dae9, in the
+run above on eight cores, took 19 min 40 s of wall time and 89.2 minutes of
+CPU time (87.6 user, 1.6 system), under the 100 CPU-minutes aimed for and the
+141 of the channel with only `pga_low` drawn. An earlier run on commit d1d7d03
+took 18 min 42 s and 88.3 CPU-minutes. No run was held to two cores. The
+ledger below comes from `make ledger` on commit d1d7d03 (the later commits
+change the PGA scripts' form, not their geometry, the fault patches' context,
+the ledger's layout and the documents), eight runs at a time on eight cores, and is laid
 out by `doc/ledger.py` in whole seconds. It runs each bench at every corner
 that a row reads it as a `signoff sim` of its own, and each drawn block's
 layout checks. Every `signoff sim` extracts the four drawn blocks again, which
