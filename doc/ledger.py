@@ -3,7 +3,6 @@
 python3 doc/ledger.py JOBS OUTPUT [CONFIG ...]
 """
 
-import json
 import os
 import signal
 import subprocess
@@ -78,10 +77,15 @@ def fault_rows(config_path):
     return found
 
 
+def job_name(job):
+    name, _, bench, corner = job
+    return f"{name}.{bench.replace(',', '_')}.{corner or 'none'}"
+
+
 def command(job, folder=WORK):
     name, path, bench, corner = job
     config = os.path.relpath(path, ROOT)
-    out = os.path.join(folder, f"{name}.{bench.replace(',', '_')}.{corner or 'none'}")
+    out = os.path.join(folder, job_name(job))
     if bench == LAYOUT_CHECKS:
         return ["signoff", "run", config, "--only", bench, "-j", "1", "--out", out]
     words = ["signoff", "sim", config, bench, "-j", "1", "--out", out]
@@ -100,8 +104,7 @@ def run(jobs, parallel, folder=WORK, make_command=command):
         while waiting or running:
             while waiting and len(running) < parallel:
                 job = waiting.pop(0)
-                log = open(os.path.join(folder, "{}.{}.{}.log".format(job[0], job[2].replace(",", "_"),
-                                                                       job[3] or "none")), "w")
+                log = open(os.path.join(folder, job_name(job) + ".log"), "w")
                 process = subprocess.Popen(make_command(job), cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
                                            start_new_session=True)
                 running[process.pid] = (job, log, time.monotonic())
@@ -160,11 +163,7 @@ def main(arguments):
     faults = [(os.path.splitext(os.path.basename(path))[0], *fault) for path in configs for fault in fault_rows(path)]
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
-    seconds = run(jobs, parallel)
-    with open(os.path.join(WORK, "seconds.json"), "w") as handle:
-        json.dump({"commit": commit, "faults": faults,
-                   "runs": [[*job, cpu, wall] for job, (cpu, wall) in seconds.items()]}, handle)
-    text = table(seconds, faults, commit)
+    text = table(run(jobs, parallel), faults, commit)
     with open(arguments[1], "w") as handle:
         handle.write(text)
     print(text)

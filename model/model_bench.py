@@ -288,6 +288,14 @@ def simulate(deck, folder, name):
     return run(["ngspice", "-b", deck], os.path.join(folder, f"{name}.log"), folder, dict(os.environ, ROOT=ROOT))
 
 
+def run_model(folder, top, name, params_path, *plusargs):
+    """Standard output of the model under one testbench, compiled into the run folder."""
+    compiled = os.path.join(folder, f"{name}.vvp")
+    run(["iverilog", "-g2012", "-o", compiled, top, MODEL], os.path.join(folder, f"iverilog_{name}.log"), folder)
+    return run(["vvp", "-n", compiled, f"+params={params_path}", *plusargs], os.path.join(folder, f"{name}.log"),
+               folder)
+
+
 def environment():
     try:
         return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist")}
@@ -309,17 +317,12 @@ def main():
     params = parameters(blocks, sweep, channel)
     params_path = os.path.join(folder, "model_parameters.txt")
     write_parameters(params_path, params)
-    compiled = os.path.join(folder, "levels.vvp")
-    run(["iverilog", "-g2012", "-o", compiled, LEVELS_TOP, MODEL], os.path.join(folder, "iverilog.log"), folder)
-    text = run(["vvp", "-n", compiled, f"+params={params_path}", f"+first={LEVELS[0]}", f"+second={LEVELS[1]}",
-                f"+conversions={CONVERSIONS}", f"+settle={SETTLE}"], os.path.join(folder, "model.log"), folder)
+    text = run_model(folder, LEVELS_TOP, "levels", params_path, f"+first={LEVELS[0]}", f"+second={LEVELS[1]}",
+                     f"+conversions={CONVERSIONS}", f"+settle={SETTLE}")
     model = model_figures(read_records(text, CONVERSIONS))
-
-    compiled = os.path.join(folder, "poles.vvp")
-    run(["iverilog", "-g2012", "-o", compiled, POLES_TOP, MODEL], os.path.join(folder, "iverilog_poles.log"), folder)
-    poles = model_poles(run(["vvp", "-n", compiled, f"+params={params_path}", f"+frequency={POLE_FREQUENCY}",
-                             f"+amplitude={POLE_AMPLITUDE}", f"+settle={POLE_SETTLE}", f"+periods={POLE_PERIODS}"],
-                            os.path.join(folder, "poles.log"), folder))
+    poles = model_poles(run_model(folder, POLES_TOP, "poles", params_path, f"+frequency={POLE_FREQUENCY}",
+                                  f"+amplitude={POLE_AMPLITUDE}", f"+settle={POLE_SETTLE}",
+                                  f"+periods={POLE_PERIODS}"))
 
     error = 100 * abs(model["gain_low"] / channel["gain_low"] - 1)
     print(f"gain_error_pct = {error:.6f}")
