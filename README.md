@@ -113,7 +113,12 @@ against CI's limit of two hours. `time bash .ci/run` on commit f52dae9, in the
 run above on eight cores, took 19 min 40 s of wall time and 89.2 minutes of
 CPU time (87.6 user, 1.6 system), under the 100 CPU-minutes aimed for and the
 141 of the channel with only `pga_low` drawn. An earlier run on commit d1d7d03
-took 18 min 42 s and 88.3 CPU-minutes. No run was held to two cores. The
+took 18 min 42 s and 88.3 CPU-minutes. A later run on commit d4175ac, which
+changes only how the `model` bench and the ledger script call their tools,
+gave the same figures in 22 min 37 s and 106.5 CPU-minutes (104.7 user, 1.8
+system): CPU time on this machine varies by about a fifth between runs of the
+same work, so the 100 CPU-minutes are not held with margin, while the 141 are.
+No run was held to two cores. The
 ledger below comes from `make ledger` on commit d1d7d03 (the later commits
 change the PGA scripts' form, not their geometry, the fault patches' context,
 the ledger's layout and the documents), eight runs at a time on eight cores, and is laid
