@@ -26,10 +26,13 @@ module channel_logic (
   logic code_valid, track, preset, drive, range_low, merged_valid;
   logic signed [15:0] code_high, code_low;
   logic signed [18:0] merged;
+  logic signed [12:0] cal_offset;
+  logic signed [15:0] cal_gain;
 
+  // calibration running, as the channel ships
   merge_ctrl control (
-    .clk, .rst_n, .code_valid, .code_high, .code_low,
-    .track, .preset, .drive, .range_low, .merged, .merged_valid
+    .clk, .rst_n, .code_valid, .code_high, .code_low, .cal_enable(1'b1), .cal_freeze(1'b0),
+    .track, .preset, .drive, .range_low, .merged, .merged_valid, .cal_offset, .cal_gain
   );
 
   assign switches = {track, preset, drive};

@@ -7,6 +7,8 @@ module budget_tb;
   logic sample, code_valid;
   logic signed [15:0] code_high, code_low;
   logic signed [18:0] merged;
+  logic signed [12:0] cal_offset;
+  logic signed [15:0] cal_gain;
   real source = 0.0;
   real ain, sum_low, hold, out_high, out_low;
 
@@ -21,8 +23,8 @@ module budget_tb;
 
   merge_ctrl control (
     .clk(clk), .rst_n(rst_n), .code_valid(code_valid), .code_high(code_high), .code_low(code_low),
-    .track(track), .preset(preset), .drive(drive), .range_low(range_low), .merged(merged),
-    .merged_valid(merged_valid)
+    .cal_enable(1'b0), .cal_freeze(1'b0), .track(track), .preset(preset), .drive(drive), .range_low(range_low),
+    .merged(merged), .merged_valid(merged_valid), .cal_offset(cal_offset), .cal_gain(cal_gain)
   );
 
   // the record without the hold gates the switches here, outside the logic

@@ -1,19 +1,25 @@
 `timescale 1ns / 1ps
 
 module merge_ctrl #(
-  parameter int SETTLE_COUNT = 4
+  parameter int SETTLE_COUNT = 4,
+  parameter int COARSE_SHIFT = 6,
+  parameter int FINE_SHIFT = 10
 ) (
   input  logic               clk,
   input  logic               rst_n,
   input  logic               code_valid,
   input  logic signed [15:0] code_high,
   input  logic signed [15:0] code_low,
+  input  logic               cal_enable,
+  input  logic               cal_freeze,
   output logic               track,
   output logic               preset,
   output logic               drive,
   output logic               range_low,
   output logic signed [18:0] merged,
-  output logic               merged_valid
+  output logic               merged_valid,
+  output logic signed [12:0] cal_offset,
+  output logic signed [15:0] cal_gain
 );
 
   localparam int T_NEAR = 3584;
@@ -21,8 +27,26 @@ module merge_ctrl #(
   localparam int T_DRIVE = 4096;
   localparam int T_SAT = 4500;
   localparam int REFRESH_AFTER = 4;
-  localparam int RELEASE_AFTER = 16;
+  localparam int RELEASE_AFTER = 64;
   localparam int SETTLE_WIDTH = $clog2(SETTLE_COUNT + 1);
+
+  // calibration pairs
+  localparam int PAIR_SLOPE = 256;
+  localparam int NEAR = 4096;
+  localparam int FAR = 16384;
+  localparam int CLAMP = 128;
+  localparam int RAW_LIMIT = 4095;
+  localparam int COARSE_PAIRS = 1000;
+
+  // accumulators carry fraction bits below the trims' least significant bits
+  localparam int OFFSET_FRACTION = 12;
+  localparam int GAIN_FRACTION = 10;
+  localparam int OFFSET_WIDTH = 13 + OFFSET_FRACTION;
+  localparam int GAIN_WIDTH = 16 + GAIN_FRACTION;
+  localparam longint OFFSET_MAX = 64'sd4095 <<< OFFSET_FRACTION;
+  localparam longint OFFSET_MIN = -(64'sd4096 <<< OFFSET_FRACTION);
+  localparam longint GAIN_MAX = 64'sd32767 <<< GAIN_FRACTION;
+  localparam longint GAIN_MIN = -(64'sd32768 <<< GAIN_FRACTION);
 
   // reset synchroniser
   logic [1:0] reset_sync;
@@ -43,19 +67,21 @@ module merge_ctrl #(
   logic sampled_known, strobed;
   logic hold_valid, hold_pending;
   logic [2:0] open_in_band;
-  logic [4:0] below_driving;
+  logic [6:0] below_driving;
   logic level_only;
 
-  // prediction
+  // prediction, and the longer look-ahead that releases sw2
   logic [16:0] magnitude, slope;
   logic signed [16:0] difference;
   logic [18:0] prediction;
+  logic [20:0] look_ahead;
 
   always_comb begin
     magnitude = code_high < 0 ? 17'(-code_high) : 17'(code_high);
     difference = previous_valid ? 17'(code_high) - 17'(previous) : '0;
     slope = difference < 0 ? 17'(-difference) : 17'(difference);
     prediction = 19'(magnitude) + {slope, 1'b0};
+    look_ahead = 21'(magnitude) + {slope, 3'b000};
   end
 
   // rules for the next conversion
@@ -63,7 +89,7 @@ module merge_ctrl #(
   logic near, in_band, refresh, opened;
   logic [SETTLE_WIDTH-1:0] settled_next;
   logic [2:0] open_in_band_next;
-  logic [4:0] below_driving_next;
+  logic [6:0] below_driving_next;
   logic level_only_next, hold_valid_next, hold_pending_next;
   logic track_next, preset_next, drive_next;
   logic [18:0] demand;
@@ -112,22 +138,129 @@ module merge_ctrl #(
     end
 
     // sw2
+    // a signal parked in the band below T_DRIVE is released after RELEASE_AFTER conversions,
+    // longer than any 1.9 V sine above 0.45 kHz stays inside
     below_driving_next = (want_drive && below_drive) ? below_driving + 1'b1 : '0;
     if (!below_drive) level_only_next = 1'b0;
-    else if (below_driving_next == 5'(RELEASE_AFTER)) level_only_next = 1'b1;
+    else if (below_driving_next == 7'(RELEASE_AFTER)) level_only_next = 1'b1;
     else level_only_next = level_only;
-    if (below_driving_next == 5'(RELEASE_AFTER)) below_driving_next = '0;
+    if (below_driving_next == 7'(RELEASE_AFTER)) below_driving_next = '0;
     demand = level_only_next ? 19'(magnitude) : prediction;
 
     if (track_next || !hold_valid_next) drive_next = 1'b0;
     else if (demand >= 19'(T_DRIVE)) drive_next = 1'b1;
-    else if (demand < 19'(T_NEAR) || level_only_next) drive_next = 1'b0;
+    else if (look_ahead < 21'(T_NEAR) || level_only_next) drive_next = 1'b0;
     else drive_next = want_drive;
 
     // code used
     low_clipped = code_low == 16'sh7fff || code_low == 16'sh8000;
     use_low = low_valid && magnitude < 17'(T_LOW) && !low_clipped;
   end
+
+  // calibration
+  // The low range sets the offset and the high range the gain: x' = 8c + d and
+  // y' = y - g y. d learns from pairs near zero, g from the difference of the
+  // errors of far pairs of opposite sign, in which the offset cancels.
+  logic signed [OFFSET_WIDTH-1:0] offset_sum;
+  logic signed [GAIN_WIDTH-1:0] gain_sum;
+  logic signed [12:0] far_error_positive, far_error_negative;
+  logic far_positive_known, far_negative_known;
+  logic [9:0] offset_pairs, gain_pairs;
+
+  logic signed [31:0] gain_product;
+  logic signed [16:0] low_corrected;
+  logic signed [18:0] high_scaled;
+  logic signed [19:0] high_shifted;
+  logic signed [18:0] high_corrected;
+  logic signed [20:0] error_full, error_raw_full;
+  logic signed [8:0] error;
+  logic signed [12:0] error_raw;
+  logic signed [13:0] error_spread;
+  logic signed [8:0] gain_error;
+  logic [16:0] low_magnitude;
+  logic pair, near_pair, far_pair, positive;
+  logic signed [OFFSET_WIDTH+2:0] offset_step, offset_next;
+  logic signed [GAIN_WIDTH+2:0] gain_step, gain_next;
+  logic gain_update;
+
+  function automatic logic signed [8:0] clamp(input logic signed [20:0] value);
+    if (value > 21'sd128) return 9'sd128;
+    if (value < -21'sd128) return -9'sd128;
+    return 9'(value);
+  endfunction
+
+  always_comb begin
+    cal_offset = 13'((offset_sum + (1 <<< (OFFSET_FRACTION - 1))) >>> OFFSET_FRACTION);
+    cal_gain = 16'((gain_sum + (1 <<< (GAIN_FRACTION - 1))) >>> GAIN_FRACTION);
+
+    // corrections, with g in units of 2^-20
+    gain_product = 32'(cal_gain) * 32'(code_low);
+    low_corrected = 17'(code_low) - 17'((gain_product + 32'sd524288) >>> 20);
+    high_scaled = $signed({code_high, 3'b000});
+    high_shifted = 20'(high_scaled) + 20'(cal_offset);
+    if (high_shifted > 20'sd262143) high_corrected = 19'sd262143;
+    else if (high_shifted < -20'sd262144) high_corrected = -19'sd262144;
+    else high_corrected = 19'(high_shifted);
+
+    // pairs: the low code is used, the input moves slowly and sw2 is open
+    low_magnitude = code_low < 0 ? 17'(-code_low) : 17'(code_low);
+    pair = cal_enable && !cal_freeze && use_low && previous_valid && {slope, 1'b0} < 18'(PAIR_SLOPE);
+    near_pair = pair && low_magnitude < 17'(NEAR);
+    far_pair = pair && low_magnitude > 17'(FAR);
+    positive = !code_low[15];
+
+    error_full = 21'(low_corrected) - 21'(high_corrected);
+    error = clamp(error_full);
+    error_raw_full = 21'(low_corrected) - 21'(high_scaled);
+    if (error_raw_full > 21'(RAW_LIMIT)) error_raw = 13'(RAW_LIMIT);
+    else if (error_raw_full < -21'(RAW_LIMIT)) error_raw = -13'(RAW_LIMIT);
+    else error_raw = 13'(error_raw_full);
+
+    // d += e / 2^shift
+    offset_step = (OFFSET_WIDTH+3)'(error) <<< (OFFSET_FRACTION - (offset_pairs < 10'(COARSE_PAIRS) ? COARSE_SHIFT : FINE_SHIFT));
+    offset_next = (OFFSET_WIDTH+3)'(offset_sum) + offset_step;
+    if (offset_next > (OFFSET_WIDTH+3)'(OFFSET_MAX)) offset_next = (OFFSET_WIDTH+3)'(OFFSET_MAX);
+    if (offset_next < (OFFSET_WIDTH+3)'(OFFSET_MIN)) offset_next = (OFFSET_WIDTH+3)'(OFFSET_MIN);
+
+    // g += (e_positive - e_negative) / 2^15 / 2^shift, the far pairs spanning about 2^15 codes
+    gain_update = far_pair && (positive ? far_negative_known : far_positive_known);
+    error_spread = positive ? 14'(error_raw) - 14'(far_error_negative) : 14'(far_error_positive) - 14'(error_raw);
+    gain_error = clamp(21'(error_spread));
+    gain_step = (GAIN_WIDTH+3)'(gain_error)
+                <<< (GAIN_FRACTION + 5 - (gain_pairs < 10'(COARSE_PAIRS) ? COARSE_SHIFT : FINE_SHIFT));
+    gain_next = (GAIN_WIDTH+3)'(gain_sum) + gain_step;
+    if (gain_next > (GAIN_WIDTH+3)'(GAIN_MAX)) gain_next = (GAIN_WIDTH+3)'(GAIN_MAX);
+    if (gain_next < (GAIN_WIDTH+3)'(GAIN_MIN)) gain_next = (GAIN_WIDTH+3)'(GAIN_MIN);
+  end
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      offset_sum <= '0;
+      gain_sum <= '0;
+      far_error_positive <= '0;
+      far_error_negative <= '0;
+      far_positive_known <= 1'b0;
+      far_negative_known <= 1'b0;
+      offset_pairs <= '0;
+      gain_pairs <= '0;
+    end else if (code_valid) begin
+      if (near_pair) begin
+        offset_sum <= OFFSET_WIDTH'(offset_next);
+        if (offset_pairs < 10'(COARSE_PAIRS)) offset_pairs <= offset_pairs + 1'b1;
+      end
+      if (gain_update) begin
+        gain_sum <= GAIN_WIDTH'(gain_next);
+        if (gain_pairs < 10'(COARSE_PAIRS)) gain_pairs <= gain_pairs + 1'b1;
+      end
+      if (far_pair && positive) begin
+        far_error_positive <= error_raw;
+        far_positive_known <= 1'b1;
+      end
+      if (far_pair && !positive) begin
+        far_error_negative <= error_raw;
+        far_negative_known <= 1'b1;
+      end
+    end
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -175,7 +308,8 @@ module merge_ctrl #(
         below_driving <= below_driving_next;
         level_only <= level_only_next;
         range_low <= use_low;
-        merged <= use_low ? 19'(code_low) : {code_high, 3'b000};
+        if (!cal_enable) merged <= use_low ? 19'(code_low) : high_scaled;
+        else merged <= use_low ? 19'(low_corrected) : high_corrected;
       end
     end
 

@@ -11,7 +11,7 @@ module logic_bench;
   localparam int T_SAT = 4500;
   localparam int SETTLE_COUNT = 4;
   localparam int REFRESH_AFTER = 4;
-  localparam int RELEASE_AFTER = 16;
+  localparam int RELEASE_AFTER = 64;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
@@ -22,6 +22,9 @@ module logic_bench;
   real ain, sum_low, hold, out_high, out_low;
   logic track, preset, drive, range_low, merged_valid;
   logic signed [18:0] merged;
+  logic cal_enable = 1'b0, cal_freeze = 1'b0;
+  logic signed [12:0] cal_offset;
+  logic signed [15:0] cal_gain;
 
   nevrange_model model (
     .clk, .source, .track, .preset, .drive, .sample, .code_valid, .code_high, .code_low,
@@ -29,8 +32,8 @@ module logic_bench;
   );
 
   merge_ctrl dut (
-    .clk, .rst_n, .code_valid, .code_high, .code_low, .track, .preset, .drive, .range_low, .merged,
-    .merged_valid
+    .clk, .rst_n, .code_valid, .code_high, .code_low, .cal_enable, .cal_freeze, .track, .preset, .drive,
+    .range_low, .merged, .merged_valid, .cal_offset, .cal_gain
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -101,7 +104,7 @@ module logic_bench;
   endtask
 
   task automatic expect_next(input int high, input int low, input logic [2:0] sampled);
-    int magnitude, prediction, demand;
+    int magnitude, prediction, look_ahead, demand;
     bit sampled_track, sampled_preset, sampled_drive;
     bit low_valid, spoiled, near, in_band, refresh, new_track, new_preset, new_drive, opened;
 
@@ -109,6 +112,7 @@ module logic_bench;
     magnitude = magnitude_of(high);
     if (!have_previous) previous = high;
     prediction = magnitude + 2 * magnitude_of(high - previous);
+    look_ahead = magnitude + 8 * magnitude_of(high - previous);
     previous = high;
     have_previous = 1;
     codes_since_reset++;
@@ -154,7 +158,7 @@ module logic_bench;
     demand = level_only ? magnitude : prediction;
     if (new_track || !hold_valid) new_drive = 0;
     else if (demand >= T_DRIVE) new_drive = 1;
-    else if (demand < T_NEAR || level_only) new_drive = 0;
+    else if (look_ahead < T_NEAR || level_only) new_drive = 0;
     else new_drive = drive_expected;
 
     range_expected = low_valid && magnitude < T_LOW && low != 32767 && low != -32768;
@@ -447,7 +451,7 @@ module logic_bench;
     conversions(16);
     if (!drive) fail("sw2 was not driving at 1 V");
     set_level(at_ain(0.23));
-    repeat (60) begin
+    repeat (110) begin
       was_driving = drive;
       wait_strobe();
       code = code_high;
@@ -492,7 +496,7 @@ module logic_bench;
 
   task automatic reset_every_state();
     real levels[6] = '{0.0, at_ain(0.23), 1.0, at_ain(0.23), at_ain(-0.1), -1.0};
-    int lengths[6] = '{12, 14, 8, 22, 10, 6};
+    int lengths[6] = '{12, 14, 8, 70, 10, 6};
     int entered[STATES];
     int offsets[6] = '{0, 1, 2, 3, 4, 20};
     int resets = 0, missed = 0, step = 0, chosen;

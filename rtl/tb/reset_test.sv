@@ -3,8 +3,8 @@
 module reset_test;
   localparam int PERIOD = 100;
   localparam int CONVERSION = 50;
-  localparam int SEGMENT = 10;
-  localparam int CONVERSIONS = 100;
+  localparam int SEGMENTS = 10;
+  localparam int CONVERSIONS = 170;
   localparam int STATES = 13;
 
   logic clk = 1'b0;
@@ -13,15 +13,24 @@ module reset_test;
   logic signed [15:0] code_high = '0, code_low = '0;
   logic track, preset, drive, range_low, merged_valid;
   logic signed [18:0] merged;
+  logic cal_enable = 1'b1, cal_freeze = 1'b0;
+  logic signed [12:0] cal_offset;
+  logic signed [15:0] cal_gain;
 
   merge_ctrl dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 
   // high-range codes that walk the logic through every state
+  // the long stay at 3800 after driving reaches the release after 64 conversions below 4096
   function automatic int level(int k);
-    int levels[CONVERSIONS / SEGMENT] = '{-10000, 3800, 3800, 1000, -3800, 6000, 1000, 9000, -3800, 0};
-    return levels[k / SEGMENT];
+    int levels[SEGMENTS] = '{-10000, 3800, 1000, -3800, 6000, 3800, 1000, 9000, -3800, 0};
+    int lengths[SEGMENTS] = '{10, 20, 10, 10, 10, 70, 10, 10, 10, 10};
+    foreach (lengths[i]) begin
+      if (k < lengths[i]) return levels[i];
+      k -= lengths[i];
+    end
+    return 0;
   endfunction
 
   function automatic logic signed [15:0] low_code(int high);
@@ -59,7 +68,7 @@ module reset_test;
   endfunction
 
   task automatic count_unknown();
-    logic [23:0] outputs = {track, preset, drive, range_low, merged, merged_valid};
+    logic [52:0] outputs = {track, preset, drive, range_low, merged, merged_valid, cal_offset, cal_gain};
     foreach (outputs[i])
       if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown++;
   endtask
