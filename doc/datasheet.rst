@@ -72,9 +72,10 @@ rules:
      - outside the low range with no valid hold, SW1 closes for one
        conversion with F1's input on ``vcm``
    * - ``drive``
-     - hold valid and p >= 4096; released when p < 3584, or after 16
-       conversions in a row below 4096, after which the slope term is
-       ignored until ``|c|`` reaches 4096 again
+     - hold valid and p >= 4096; released when ``|c| + 8|c - c_prev|`` is
+       below 3584, or after 16 quiet conversions in a row below 4096, after
+       which the slope term is ignored until ``|c|`` reaches 4096 again; a
+       conversion is quiet when ``2|c - c_prev|`` is below 256
    * - ``range_low``
      - low valid, ``|c| < 3840`` and the low code not clipped
 
@@ -82,6 +83,17 @@ SW1 opens at least two clock cycles before SW2 closes, and SW2 never closes in
 the conversion in which SW1 opened from tracking. Because the prediction
 carries the slope, a full-scale 5 kHz sine never releases the hold, and the
 low range serves only signals that stay inside it.
+
+SW2 is released on a look-ahead four times longer than the one that closes
+it. A 1.9 V sine at 0.5 kHz or above (449 codes a conversion or more at its
+zero crossing) stays on the hold through every crossing, so the low op-amp,
+which sits at a rail while F2 drives its summing node, never recovers inside
+the sine and puts no glitch into the high range's samples. A slower sine is
+released at least eight conversions before it leaves the band. An input that
+stops inside the band below 3584 is released at its second code, and one that
+stops between 3584 and 4096 after 16 quiet conversions (80 us). Inside the
+band a 1.9 V sine at 0.45 kHz still moves by about 400 codes a conversion, so
+it never counts as quiet.
 
 Fast exit
 ~~~~~~~~~
@@ -179,8 +191,25 @@ Ports
      - out
      - 1
      - one clock pulse a conversion
+   * - ``cal_enable``
+     - in
+     - 1
+     - corrections applied; low gives the merged code as before trim
+   * - ``cal_freeze``
+     - in
+     - 1
+     - with ``cal_enable``, corrections applied and no update
+   * - ``cal_offset``
+     - out
+     - 13
+     - d, two's complement, in low-range LSBs (-4096 to 4095)
+   * - ``cal_gain``
+     - out
+     - 16
+     - g, two's complement, in units of 2^-20 (about +-3.1 %)
 
-The settle count is the parameter ``SETTLE_COUNT`` (default 4).
+The settle count is the parameter ``SETTLE_COUNT`` (default 4), and the
+calibration's step sizes are ``COARSE_SHIFT`` (6) and ``FINE_SHIFT`` (10).
 
 Operating conditions
 --------------------

@@ -5,11 +5,12 @@ The plan was reviewed before any circuit work, on paper, against the
 specification's requirements. A second reading of the plan and the
 specification added cases 9 to 12, and a review of the revised plan against
 the first-cut channel added cases 13 to 19. A review of the built channel added
-cases 20 to 24, and one of the plan for the drawn core and the calibration cases
-25 to 30. Each row gives the failing case, its severity, the fix that the design
+cases 20 to 24, one of the plan for the drawn core and the calibration cases
+25 to 30, and one of the drawn core and the revised plan for the calibration,
+the channel macro and the channel pair cases 31 to 36. Each row gives the failing case, its severity, the fix that the design
 carries, and the bench or run in CI that covers it. The last column says whether
-that test runs now or belongs to later work, the background calibration of the
-merged code. The logic bench cases are those of ``rtl/tb/logic_bench.sv``, which
+that test runs now or belongs to later work, the channel drawn as one macro
+and the second channel pair. The logic bench cases are those of ``rtl/tb/logic_bench.sv``, which
 runs ``merge_ctrl`` around the channel model, and ``merge`` and ``thd`` run the
 transistor channel under ``merge_ctrl`` through d_cosim.
 
@@ -306,4 +307,61 @@ transistor channel under ``merge_ctrl`` through d_cosim.
      - d learns only from pairs near zero and g only from pairs far from it.
      - a logic bench case that parks the input at half scale, then moves it
        to minus half scale
+     - later
+   * - 31
+     - The pole match holds on the nominal channel only: over 300 mismatch
+       samples at ss_cold the pole difference spreads with a sigma of 0.56 %
+       about -0.59 % (|mean| + 3 sigma 2.28 %), mostly through the low
+       op-amp's bandwidth term.
+     - degrades the merged code
+     - Size whatever a sensitivity run shows to dominate the low range's
+       pole spread, so that ``gain`` holds |mean| + 3 sigma within 2 %.
+     - ``calibration`` also runs the worst case at a pole difference of
+       -2.28 %; the row on the spread belongs to the drawn channel macro
+     - later
+   * - 32
+     - Once the channel is drawn, ``spice/nevrange.spice`` is the schematic
+       that LVS compares, and its wire-load capacitors are ideal elements.
+     - blocks LVS of the macro and the pair
+     - The top level holds only the four instances, and the channel's
+       benches simulate the extracted macro.
+     - LVS of the macro and the pair
+     - later
+   * - 33
+     - The calibration's eight cases at four corners would take about
+       41 CPU-minutes, which with the pair would carry CI past its budget.
+     - blocks landing
+     - ``make calibration`` runs the eight cases at every corner and keeps
+       its record in ``doc/calibration.rst``; CI runs the worst case alone,
+       at the corner with the largest pole difference.
+     - ``calibration`` in CI, and the ledger in the README
+     - now
+   * - 34
+     - After reset with the input parked at +0.6 of full scale only far
+       pairs arrive, and g absorbs the offset difference that d has not
+       learned yet, which doubles the step at the other handover.
+     - degrades the merged code
+     - g learns from the difference between the errors of far pairs of
+       opposite sign, in which the offset cancels.
+     - a logic bench case parks the input at +0.6 of full scale for 20,000
+       conversions from reset
+     - now
+   * - 35
+     - A release after 16 conversions inside the band drops a 1.9 V, 0.5 kHz
+       sine's hold just before its exit, and delays every return from
+       outside by 80 us.
+     - degrades THD near 0.5 kHz
+     - SW2 is released when ``|c| + 8|c - c_prev|`` falls below 3584, and a
+       level parked between 3584 and 4096 after 64 conversions.
+     - logic bench cases with 1.9 V sines at 0.45, 0.5, 0.55 and 1 kHz and a
+       step from 1 V to 0.1 V; ``make thd_curve``, whose 0.5 kHz point also
+       runs at ss_hot
+     - now
+   * - 36
+     - With capacitance-only extraction the route of ``sum_low`` is one node,
+       so no bench sees its series resistance, which lies outside F2's loop.
+     - degrades the macro's evidence
+     - The route is drawn wide and short on upper metal, its resistance
+       computed in the layout script and held under 5 Ohm.
+     - the macro's pole row and a planted layout fault
      - later

@@ -50,6 +50,9 @@ module nevrange_model (
   int  seed           = 1;          // noise seed
 
   real gain_high, gain_low, tau_high, tau_low;
+
+  // decays over one step, formed once; the filter's changes only with the ranges' loading
+  real decay_high, decay_low, decay_track, decay_filter, tau_filter;
   real vos_high, vos_low;
   real v_ain, v_out_high, v_out_low, v_sum_high, v_sum_low, v_hold;
   int  clocks;
@@ -166,9 +169,7 @@ module nevrange_model (
   endfunction
 
   // first-order update over one step, input ramping from x0 to x1
-  function automatic real settle(input real y, input real x0, input real x1, input real tau);
-    real decay;
-    decay = $exp(-STEP / tau);
+  function automatic real settle(input real y, input real x0, input real x1, input real tau, input real decay);
     return x1 - (x1 - x0) * tau / STEP * (1.0 - decay) + (y - x0) * decay;
   endfunction
 
@@ -238,6 +239,11 @@ module nevrange_model (
     gain_low = closed_loop(r_in_low, r_fb_low, a0_low);
     tau_high = pole_high > 0 ? 1.0 / (2.0 * PI * pole_high) : time_constant(r_in_high, r_fb_high, c_fb_high, gbw_high);
     tau_low = pole_low > 0 ? 1.0 / (2.0 * PI * pole_low) : time_constant(r_in_low, r_fb_low, c_fb_low, gbw_low);
+    decay_high = $exp(-STEP / tau_high);
+    decay_low = $exp(-STEP / tau_low);
+    decay_track = $exp(-STEP / (r_track * c_hold));
+    tau_filter = 0.0;
+    decay_filter = 0.0;
     vos_high = offset_high * r_fb_high / (r_in_high + r_fb_high);
     vos_low = offset_low * r_fb_low / (r_in_low + r_fb_low);
     draws = seed;
@@ -271,23 +277,27 @@ module nevrange_model (
     target = (source / (r_source + r_filter) + g_high * load_high + g_low * load_low) / g_total;
     tau = c_filter / g_total;
     ain_before = v_ain;
-    v_ain = target + (v_ain - target) * $exp(-STEP / tau);
+    if (tau != tau_filter) begin
+      tau_filter = tau;
+      decay_filter = $exp(-STEP / tau);
+    end
+    v_ain = target + (v_ain - target) * decay_filter;
 
     // both ranges
     x0 = output_target(ain_before, gain_high, offset_high, r_in_high, r_fb_high, vos_high, a0_high, 0, 0.0);
     x1 = output_target(v_ain, gain_high, offset_high, r_in_high, r_fb_high, vos_high, a0_high, 0, 0.0);
-    v_out_high = clip(settle(v_out_high, x0, x1, tau_high));
+    v_out_high = clip(settle(v_out_high, x0, x1, tau_high, decay_high));
     v_sum_high = summing_node(v_ain, v_out_high, r_in_high, r_fb_high, vos_high, a0_high, 0, 0.0);
 
     x0 = output_target(ain_before, gain_low, offset_low, r_in_low, r_fb_low, vos_low, a0_low, drive, v_drive);
     x1 = output_target(v_ain, gain_low, offset_low, r_in_low, r_fb_low, vos_low, a0_low, drive, v_drive);
-    v_out_low = clip(settle(v_out_low, x0, x1, tau_low));
+    v_out_low = clip(settle(v_out_low, x0, x1, tau_low, decay_low));
     v_sum_low = summing_node(v_ain, v_out_low, r_in_low, r_fb_low, vos_low, a0_low, drive, v_drive);
 
     // sample and hold
     if (track) begin
       target = (preset ? 0.0 : v_sum_low) + offset_f1;
-      v_hold = target + (v_hold - target) * $exp(-STEP / (r_track * c_hold));
+      v_hold = target + (v_hold - target) * decay_track;
     end else
       v_hold = v_hold + droop_rate * STEP;
 

@@ -27,16 +27,17 @@ module merge_ctrl #(
   localparam int T_DRIVE = 4096;
   localparam int T_SAT = 4500;
   localparam int REFRESH_AFTER = 4;
-  localparam int RELEASE_AFTER = 64;
+  localparam int RELEASE_AFTER = 16;
   localparam int SETTLE_WIDTH = $clog2(SETTLE_COUNT + 1);
 
   // calibration pairs
-  localparam int PAIR_SLOPE = 256;
+  localparam int QUIET_SLOPE = 256;
   localparam int NEAR = 4096;
   localparam int FAR = 16384;
   localparam int CLAMP = 128;
   localparam int RAW_LIMIT = 4095;
   localparam int COARSE_PAIRS = 1000;
+  localparam int FAR_USES = 16;
 
   // accumulators carry fraction bits below the trims' least significant bits
   localparam int OFFSET_FRACTION = 12;
@@ -61,17 +62,18 @@ module merge_ctrl #(
   // state
   logic signed [15:0] previous;
   logic previous_valid;
+  logic [16:0] previous_slope;
   logic [SETTLE_WIDTH-1:0] settled;
   logic want_track, want_preset, want_drive;
   logic sampled_track, sampled_preset, sampled_drive;
   logic sampled_known, strobed;
   logic hold_valid, hold_pending;
   logic [2:0] open_in_band;
-  logic [6:0] below_driving;
+  logic [4:0] below_driving;
   logic level_only;
 
   // prediction, and the longer look-ahead that releases sw2
-  logic [16:0] magnitude, slope;
+  logic [16:0] magnitude, slope, slope_before;
   logic signed [16:0] difference;
   logic [18:0] prediction;
   logic [20:0] look_ahead;
@@ -82,14 +84,15 @@ module merge_ctrl #(
     slope = difference < 0 ? 17'(-difference) : 17'(difference);
     prediction = 19'(magnitude) + {slope, 1'b0};
     look_ahead = 21'(magnitude) + {slope, 3'b000};
+    slope_before = previous_slope;
   end
 
   // rules for the next conversion
   logic below_drive, saturated, low_valid, spoiled, confirmed;
-  logic near, in_band, refresh, opened;
+  logic near, in_band, refresh, opened, quiet, settling;
   logic [SETTLE_WIDTH-1:0] settled_next;
   logic [2:0] open_in_band_next;
-  logic [6:0] below_driving_next;
+  logic [4:0] below_driving_next;
   logic level_only_next, hold_valid_next, hold_pending_next;
   logic track_next, preset_next, drive_next;
   logic [18:0] demand;
@@ -138,18 +141,24 @@ module merge_ctrl #(
     end
 
     // sw2
-    // a signal parked in the band below T_DRIVE is released after RELEASE_AFTER conversions,
-    // longer than any 1.9 V sine above 0.45 kHz stays inside
-    below_driving_next = (want_drive && below_drive) ? below_driving + 1'b1 : '0;
+    // a level parked in the band is released after RELEASE_AFTER quiet conversions; a sine
+    // fast enough to stay on the hold moves by more than the pair slope every conversion
+    // inside the band, so it never counts
+    quiet = {slope, 1'b0} < 18'(QUIET_SLOPE);
+    below_driving_next = (want_drive && below_drive && quiet) ? below_driving + 1'b1 : '0;
     if (!below_drive) level_only_next = 1'b0;
-    else if (below_driving_next == 7'(RELEASE_AFTER)) level_only_next = 1'b1;
+    else if (below_driving_next == 5'(RELEASE_AFTER)) level_only_next = 1'b1;
     else level_only_next = level_only;
-    if (below_driving_next == 7'(RELEASE_AFTER)) below_driving_next = '0;
+    if (below_driving_next == 5'(RELEASE_AFTER)) below_driving_next = '0;
     demand = level_only_next ? 19'(magnitude) : prediction;
+
+    // a step that has come to rest settles by more than four times a conversion, which no
+    // sine does inside the band, so the short prediction releases it
+    settling = {slope, 2'b00} < 19'(slope_before);
 
     if (track_next || !hold_valid_next) drive_next = 1'b0;
     else if (demand >= 19'(T_DRIVE)) drive_next = 1'b1;
-    else if (look_ahead < 21'(T_NEAR) || level_only_next) drive_next = 1'b0;
+    else if (look_ahead < 21'(T_NEAR) || (settling && prediction < 19'(T_NEAR)) || level_only_next) drive_next = 1'b0;
     else drive_next = want_drive;
 
     // code used
@@ -164,7 +173,7 @@ module merge_ctrl #(
   logic signed [OFFSET_WIDTH-1:0] offset_sum;
   logic signed [GAIN_WIDTH-1:0] gain_sum;
   logic signed [12:0] far_error_positive, far_error_negative;
-  logic far_positive_known, far_negative_known;
+  logic [4:0] far_positive_left, far_negative_left;
   logic [9:0] offset_pairs, gain_pairs;
 
   logic signed [31:0] gain_product;
@@ -204,7 +213,7 @@ module merge_ctrl #(
 
     // pairs: the low code is used, the input moves slowly and sw2 is open
     low_magnitude = code_low < 0 ? 17'(-code_low) : 17'(code_low);
-    pair = cal_enable && !cal_freeze && use_low && previous_valid && {slope, 1'b0} < 18'(PAIR_SLOPE);
+    pair = cal_enable && !cal_freeze && use_low && previous_valid && quiet;
     near_pair = pair && low_magnitude < 17'(NEAR);
     far_pair = pair && low_magnitude > 17'(FAR);
     positive = !code_low[15];
@@ -223,7 +232,9 @@ module merge_ctrl #(
     if (offset_next < (OFFSET_WIDTH+3)'(OFFSET_MIN)) offset_next = (OFFSET_WIDTH+3)'(OFFSET_MIN);
 
     // g += (e_positive - e_negative) / 2^15 / 2^shift, the far pairs spanning about 2^15 codes
-    gain_update = far_pair && (positive ? far_negative_known : far_positive_known);
+    // each stored error serves at most FAR_USES updates, so a long stay on one side cannot
+    // pull g onto the noise of one old sample
+    gain_update = far_pair && (positive ? far_negative_left != 0 : far_positive_left != 0);
     error_spread = positive ? 14'(error_raw) - 14'(far_error_negative) : 14'(far_error_positive) - 14'(error_raw);
     gain_error = clamp(21'(error_spread));
     gain_step = (GAIN_WIDTH+3)'(gain_error)
@@ -239,8 +250,8 @@ module merge_ctrl #(
       gain_sum <= '0;
       far_error_positive <= '0;
       far_error_negative <= '0;
-      far_positive_known <= 1'b0;
-      far_negative_known <= 1'b0;
+      far_positive_left <= '0;
+      far_negative_left <= '0;
       offset_pairs <= '0;
       gain_pairs <= '0;
     end else if (code_valid) begin
@@ -254,11 +265,13 @@ module merge_ctrl #(
       end
       if (far_pair && positive) begin
         far_error_positive <= error_raw;
-        far_positive_known <= 1'b1;
+        far_positive_left <= 5'(FAR_USES);
+        if (gain_update) far_negative_left <= far_negative_left - 1'b1;
       end
       if (far_pair && !positive) begin
         far_error_negative <= error_raw;
-        far_negative_known <= 1'b1;
+        far_negative_left <= 5'(FAR_USES);
+        if (gain_update) far_positive_left <= far_positive_left - 1'b1;
       end
     end
 
@@ -266,6 +279,7 @@ module merge_ctrl #(
     if (!reset_n) begin
       previous <= '0;
       previous_valid <= 1'b0;
+      previous_slope <= '0;
       settled <= '0;
       want_track <= 1'b0;
       want_preset <= 1'b0;
@@ -288,6 +302,7 @@ module merge_ctrl #(
       if (code_valid) begin
         previous <= code_high;
         previous_valid <= 1'b1;
+        previous_slope <= slope;
         settled <= settled_next;
         want_track <= track_next;
         want_preset <= preset_next;

@@ -5,7 +5,7 @@ module reset_test;
   localparam int CONVERSION = 50;
   localparam int SEGMENTS = 10;
   localparam int CONVERSIONS = 170;
-  localparam int STATES = 13;
+  localparam int STATES = 15;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
@@ -22,7 +22,7 @@ module reset_test;
   always #(PERIOD / 2) clk = ~clk;
 
   // high-range codes that walk the logic through every state
-  // the long stay at 3800 after driving reaches the release after 64 conversions below 4096
+  // the long stay at 3800 after driving reaches the release of a level parked in the band
   function automatic int level(int k);
     int levels[SEGMENTS] = '{-10000, 3800, 1000, -3800, 6000, 3800, 1000, 9000, -3800, 0};
     int lengths[SEGMENTS] = '{10, 20, 10, 10, 10, 70, 10, 10, 10, 10};
@@ -33,8 +33,9 @@ module reset_test;
     return 0;
   endfunction
 
+  // the low range 40 codes and 0.5 % above the high one, so that both trims learn
   function automatic logic signed [15:0] low_code(int high);
-    int low = 8 * high;
+    int low = 8 * high + 40 + 8 * high / 200;
     if (low > 32767) low = 32767;
     if (low < -32768) low = -32768;
     return 16'(low);
@@ -42,7 +43,8 @@ module reset_test;
 
   string names[STATES] = '{"power-up", "waiting to settle", "low valid", "tracking sum_low", "preset",
                            "hold pending", "hold valid, open", "open in band", "refresh", "driving",
-                           "driving below 4096", "level only", "switch closing"};
+                           "driving below 4096", "level only", "switch closing", "far errors stored",
+                           "trims learned"};
   int entered[STATES];
   int unknown = 0;
   int resets = 0;
@@ -64,6 +66,8 @@ module reset_test;
     state[10] = dut.below_driving != 0;
     state[11] = dut.level_only;
     state[12] = dut.closing != 0;
+    state[13] = dut.far_positive_left != 0 || dut.far_negative_left != 0;
+    state[14] = dut.cal_offset != 0 || dut.cal_gain != 0;
     return state;
   endfunction
 
