@@ -71,6 +71,13 @@ module logic_bench;
     hold_worst = 0.0;
   endtask
 
+  task automatic finish_bench();
+    $display("cases = %0d", cases);
+    $display("failures = %0d", failures);
+    $finish;
+  endtask
+
+  // the bench stops at the first failing case, so that a planted fault's rerun is short
   task automatic end_case(input string checked);
     cases++;
     if (case_errors == 0) begin
@@ -78,6 +85,8 @@ module logic_bench;
     end else begin
       failures++;
       $display("case %-22s FAIL: %s (%0d failed checks)", case_name, reason, case_errors);
+      $display("stopped at the first failing case; the cases after it were not run");
+      finish_bench();
     end
   endtask
 
@@ -1154,8 +1163,6 @@ module logic_bench;
     stop_model();
     trims_saturate();
     one_side_from_reset();
-    $display("cases = %0d", cases);
-    $display("failures = %0d", failures);
-    $finish;
+    finish_bench();
   end
 endmodule
