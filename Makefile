@@ -14,7 +14,7 @@ STIMULI := build/stimuli/merge.spice build/stimuli/thd.spice
 BLOCKS := $(filter-out opamp,$(basename $(notdir $(wildcard layout/*.tcl))))
 LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
 
-.PHONY: all netlists stimuli cosim layout plots sim test unit signoff offsets budget crossed ledger logic flow clean
+.PHONY: all netlists stimuli cosim layout plots sim test unit signoff offsets budget crossed ledger thd_curve calibration logic flow clean
 
 all: netlists stimuli layout cosim
 
@@ -104,6 +104,16 @@ JOBS ?= 8
 
 ledger: all
 	$(PYTHON) doc/ledger.py $(JOBS) build/ledger.md
+
+# thd against frequency under merge_ctrl on the extracted core, three runs at a time, outside ci
+thd_curve: all build/stimuli/thd_curve.spice
+	$(PYTHON) doc/thd_curve.py
+
+# the calibration's eight cases on the model at every corner, three corners at a time, outside ci
+CALIBRATION_RUNS ?= build/calibration
+
+calibration: all
+	CALIBRATION_CASES=all $(PYTHON) model/calibration.py sweep 3 $(CALIBRATION_RUNS) doc/calibration.rst
 
 # range-select logic: bench around the channel model and reset test, in Icarus
 logic:

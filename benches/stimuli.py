@@ -55,13 +55,23 @@ def write_thd(handle):
     handle.write(f".param stop_time={end:.9g}\n")
 
 
+# the same sine at the frequency that each run sets; the tail lets the codes of the
+# last period's samples leave the logic, one conversion after each sample
+CURVE_TAIL = 2 * CONVERSION
+
+
+def write_thd_curve(handle):
+    handle.write(f"vsrc src_ideal 0 sin(2.5 {THD_AMPLITUDE} {{frequency}} {THD_START})\n")
+    handle.write(f".param stop_time={{{THD_START} + 2 / frequency + {CURVE_TAIL}}}\n")
+
+
 def main(argv):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["merge", "thd"])
+    parser.add_argument("bench", choices=["merge", "thd", "thd_curve"])
     parser.add_argument("output")
     options = parser.parse_args(argv)
     with open(options.output, "w") as handle:
-        {"merge": write_merge, "thd": write_thd}[options.bench](handle)
+        {"merge": write_merge, "thd": write_thd, "thd_curve": write_thd_curve}[options.bench](handle)
     return 0
 
 

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from meas import wavefile
+from meas import merge, wavefile
 from meas.wavefile import DataError
 
 PERIOD = 200e-6
@@ -83,6 +83,50 @@ def measure_nohold(folder):
         "nohold_dbc": thd_dbc(output_samples(nohold)),
         "held_nohold_dbc": thd_dbc(held_samples(nohold)),
     }
+
+
+def periods_dbc(values, periods):
+    """Harmonic power over the fundamental's, for a record of whole periods."""
+    values = np.asarray(values, dtype=float)
+    if periods < 1 or len(values) % periods or len(values) // periods < 8:
+        raise DataError(f"{len(values)} samples do not hold {periods} whole periods")
+    power = np.abs(np.fft.rfft(values - np.mean(values))) ** 2
+    if power[periods] <= 0:
+        raise DataError("the record holds no fundamental")
+    harmonics = power[2 * periods::periods].sum()
+    if harmonics <= 0:
+        raise DataError("the record holds no harmonic power")
+    return 10 * np.log10(harmonics / power[periods])
+
+
+# merged code of other frequencies, from the logic's record
+MERGED_LIMIT = 2 ** 18
+
+
+def period_dbc(values):
+    """THD of exactly one period of a sine, sampled a whole number of times, in dBc."""
+    values = np.asarray(values, dtype=float)
+    if len(values) < 8:
+        raise DataError(f"{len(values)} samples, too few for one period")
+    power = np.abs(np.fft.rfft(values - values.mean())) ** 2
+    if power[1] <= 0 or np.argmax(power) != 1:
+        raise DataError("the fundamental is not the first bin, so the window is not one period")
+    harmonics = power[2:len(values) // 2].sum()
+    if harmonics <= 0:
+        raise DataError("no harmonic power")
+    return 10 * np.log10(harmonics / power[1])
+
+
+def merged_dbc(path, start, samples):
+    """THD of the merged code in logic.txt over the samples taken from start on."""
+    record = merge.read_record(path)
+    instants, codes = record[:, 0], record[:, 3]
+    if np.any((codes < -MERGED_LIMIT) | (codes >= MERGED_LIMIT)):
+        raise DataError(f"{path}: a merged code outside 19 bits")
+    window = (instants >= start) & (instants < start + samples * merge.CONVERSION)
+    if window.sum() != samples:
+        raise DataError(f"{path}: {window.sum()} conversions in the window, expected {samples}")
+    return period_dbc(codes[window])
 
 
 MEASURES = {"hold": measure_hold, "nohold": measure_nohold}
