@@ -1,6 +1,5 @@
 """THD budget of the merged code on the channel model, one contribution at a time."""
 
-import math
 import os
 import subprocess
 import sys
@@ -8,6 +7,10 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from meas.thd import periods_dbc as thd_dbc
+from meas.wavefile import DataError
+
 SOURCES = [os.path.join(ROOT, path) for path in ("model/budget_tb.sv", "model/nevrange_model.sv", "rtl/merge_ctrl.sv")]
 WORK = os.path.join(ROOT, "build", "budget")
 
@@ -102,19 +105,6 @@ def read_record(text, count):
     return np.array(values, dtype=float)
 
 
-def thd_dbc(values, periods):
-    """Harmonic power over the fundamental's, for a record of whole periods."""
-    power = np.abs(np.fft.rfft(values - np.mean(values))) ** 2
-    if len(values) % periods or len(values) // periods < 8:
-        raise BudgetError(f"{len(values)} samples do not hold {periods} whole periods")
-    if power[periods] <= 0:
-        raise BudgetError("no fundamental")
-    harmonics = power[2 * periods::periods].sum()
-    if harmonics <= 0:
-        raise BudgetError("no harmonic power")
-    return 10 * math.log10(harmonics / power[periods])
-
-
 def run(binary, params, hold, name):
     path = os.path.join(WORK, name + ".par")
     with open(path, "w") as handle:
@@ -156,6 +146,6 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (BudgetError, OSError) as error:
+    except (BudgetError, DataError, OSError) as error:
         print(f"budget.py: {error}", file=sys.stderr)
         sys.exit(1)

@@ -12,6 +12,7 @@ ROOT = os.path.dirname(MODEL_DIR)
 sys.path.insert(0, ROOT)
 sys.path.insert(0, MODEL_DIR)
 from meas import dr
+from meas.thd import periods_dbc as thd_dbc
 from meas.wavefile import DataError
 import model_bench as bench
 from model_bench import BenchError
@@ -158,20 +159,6 @@ def read_printout(text, calibrate, sine, levels, per_level):
         raise CalibrationError(f"the staircase does not hold {levels} levels of {per_level} conversions")
     return {"trace": np.array(trace, dtype=int).reshape(-1, 3), "sine": np.array(codes, dtype=int),
             "levels": [np.array(steps[index], dtype=float) for index in range(levels)]}
-
-
-def thd_dbc(values, periods):
-    """Harmonic power over the fundamental's, for a record of whole periods."""
-    values = np.asarray(values, dtype=float)
-    if periods < 1 or len(values) % periods or len(values) // periods < 8:
-        raise CalibrationError(f"{len(values)} samples do not hold {periods} whole periods")
-    power = np.abs(np.fft.rfft(values - np.mean(values))) ** 2
-    if power[periods] <= 0:
-        raise CalibrationError("the record holds no fundamental")
-    harmonics = power[2 * periods::periods].sum()
-    if harmonics <= 0:
-        raise CalibrationError("the record holds no harmonic power")
-    return 10 * math.log10(harmonics / power[periods])
 
 
 def staircase(levels):

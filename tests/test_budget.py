@@ -26,7 +26,7 @@ def test_halved_harmonics_move_six_db():
 
 
 def test_record_of_broken_periods_fails():
-    with pytest.raises(budget.BudgetError):
+    with pytest.raises(budget.DataError):
         budget.thd_dbc(tone(-60, -70)[:1590], 8)
 
 

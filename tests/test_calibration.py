@@ -48,14 +48,14 @@ def test_thd_of_codes_does_not_depend_on_scale_or_offset():
 
 
 def test_thd_of_broken_periods_fails():
-    with pytest.raises(calibration.CalibrationError):
+    with pytest.raises(calibration.DataError):
         calibration.thd_dbc(tone(-60, -70)[:1590], 8)
 
 
 def test_thd_without_fundamental_or_harmonics_fails():
-    with pytest.raises(calibration.CalibrationError):
+    with pytest.raises(calibration.DataError):
         calibration.thd_dbc(np.full(1600, 7.0), 8)
-    with pytest.raises(calibration.CalibrationError):
+    with pytest.raises(calibration.DataError):
         calibration.thd_dbc(np.sin(2 * np.pi * 8 * np.arange(16) / 16), 8)
 
 
