@@ -588,7 +588,9 @@ same samples as the run above.
      - 0.694
      - 6.029
 
-A digital offset and gain calibration of the merged code is later work.
+The background calibration below removes this difference from the merged
+code, but not from either range: the merged code keeps the low range's own
+offset.
 
 THD error budget
 ----------------
@@ -618,6 +620,123 @@ tt, and the residual nonlinear current with the hold engaged both stay at the
 quantization floor, against -50.9 dBc for the same ideal channel with the
 hold gated off. The merged code's THD therefore depends on the offset and
 gain calibration, while the high range's own THD above is set by the channel.
+
+Calibration
+-----------
+
+``merge_ctrl`` trims the merged code in the background while the channel
+converts. Each conversion whose low code is used, and whose slope term
+``2|c - c_prev|`` is below 256, gives a pair of codes of one sample: y from
+the low range and 8c from the high range. The low range, whose offset is the
+smaller, is the offset reference and the high range is the gain reference.
+The high code is moved by the offset difference and the low code is scaled by
+the gain trim:
+
+.. math::
+
+   x' = 8c + d, \qquad y' = y - g\,y, \qquad e = y' - x'
+
+x' saturates at the 19-bit limits, and e is clamped to +-128 codes before
+each update, so that a pair taken while the low range was still recovering
+moves d by at most a quarter of a code. d learns from pairs near zero
+(``|y| < 4096``) by ``d += e / 2^s``. g learns from pairs far from zero
+(``|y| > 16384``): each far pair stores its error without d under its sign,
+and each far pair of the other sign updates g by the difference of the two
+errors over ``2^15 2^s``, in which the offset cancels. An input that stays on
+one side of zero therefore never moves g, and a stored error serves at most 16
+updates, so a long stay on one side after a sine cannot pull g onto the noise
+of one old sample. The step s is ``COARSE_SHIFT`` (6) for the first 1,000
+updates of each trim after reset and ``FINE_SHIFT`` (10) after that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``cal_enable``
+     - ``cal_freeze``
+     - Mode
+   * - 0
+     - x
+     - off: the merged code exactly as before trim, no update
+   * - 1
+     - 0
+     - running: corrections applied and updated
+   * - 1
+     - 1
+     - frozen: corrections applied, no update
+
+Reset clears d and g. Both are outputs, so that a system can read them and
+load its own trims later. The figures below come from the channel model with
+the ADC's 45 uV noise, the sampled noise of the extracted core at the corner
+and its poles, as the ``model`` bench takes them (``make calibration``,
+``doc/calibration.rst``, from the sources of commit a659f94). Each of eight cases applies a
+low-range offset of +-2.4 mV and a high-range offset of +-4.7 mV at ``ain``
+and a gain mismatch of +-0.5 %, runs the calibration from reset for 10,000
+conversions on a 0.22 V, 1 kHz sine at ``ain``, and then freezes it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (worst case of each corner, model)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - conversions to settle (d within 8 codes, g within 0.05 %)
+     - 6408
+     - 2607
+     - 2607
+     - 3111
+   * - THD of the merged code, 0.5 V 1 kHz, before (dBc)
+     - -42.4
+     - -52.0
+     - -51.9
+     - -51.6
+   * - THD of the merged code, after (dBc)
+     - -85.7
+     - -85.2
+     - -84.7
+     - -84.9
+   * - THD after, low range's pole 2.28 % below the high range's (dBc)
+     - -83.0
+     - -80.4
+     - -81.1
+     - -83.9
+   * - deviation from the best straight line, before (% of full scale)
+     - 0.555
+     - 0.321
+     - 0.316
+     - 0.321
+   * - deviation after (% of full scale)
+     - 0.0070
+     - 0.0037
+     - 0.0058
+     - 0.0063
+   * - merged code's offset after (mV at ``ain``)
+     - +2.367
+     - +2.404
+     - +2.424
+     - -2.515
+
+The calibration settles in 2,600 to 6,400 conversions (13 to 32 ms of signal
+inside the low range), the longer for the larger offset difference (7.1 mV),
+because the clamp limits each coarse step and only about one conversion in
+eleven of the sine lies near zero. d then lies within 2 to 3 codes and g
+within about 0.01 % of the cases' own values. After calibration the THD of the
+0.5 V sine lies within 3 dB of the 16-bit quantization floor (-87.1 dBc in the
+budget above), against -41.4 dBc for the offset difference at 3 sigma before.
+What remains is the step that the ranges' unequal time constants leave at each
+handover, which no offset or gain trim removes: with the low range's pole at
+its 3-sigma spread of -2.28 % the worst corner reads -80.4 dBc. The THD and
+staircase records are taken noise-free after the freeze, so that the high
+range's noise does not count as distortion. With the noise left in, eight
+periods read -79.1 to -81.0 dBc. The merged code's offset is the low range's
+own, which no background calibration can see, and an absolute trim is left to
+the system.
+
+CI runs the worst case of ss_cold alone (``calibration``, project rows
+``calibration_thd`` at most -80 dBc and ``calibration_linearity`` at most
+0.1 %), because the eight cases cost about 10 CPU-minutes a corner and the
+ranges' time constants differ most at ss_cold (6.6 ns).
 
 Curves
 ------
