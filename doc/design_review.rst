@@ -212,9 +212,12 @@ transistor channel under ``merge_ctrl`` through d_cosim.
      - degrades the merged code
      - Background offset and gain calibration of the merged code in
        ``merge_ctrl``, with off, running and frozen modes.
-     - a model bench of the calibration before and after, and logic bench
-       cases for convergence, freeze, no update outside the band and reset
-     - later
+     - ``calibration`` on the model at ss_cold (merged THD and straight-line
+       deviation after calibration, project rows), ``make calibration`` at
+       every corner, and the logic bench cases ``converge_1`` to
+       ``converge_4``, ``frozen_running_off``, ``update_gates``,
+       ``trims_saturate`` and ``reset_clears_trims``
+     - now
    * - 21
      - With only ``pga_low`` drawn, the extracted low range's pole sat 8.5 %
        below the schematic high range's.
@@ -260,9 +263,9 @@ transistor channel under ``merge_ctrl`` through d_cosim.
      - degrades the merged code
      - The low range is the offset reference and the high range the gain
        reference.
-     - the calibration bench applies each range's own offset, all four sign
-       pairs, and prints the merged code's offset before and after
-     - later
+     - ``calibration`` applies each range's own offset, all four sign pairs,
+       and prints the merged code's offset before and after
+     - now
    * - 26
      - The levers first named for CI's time saved too little.
      - blocks landing
@@ -279,8 +282,9 @@ transistor channel under ``merge_ctrl`` through d_cosim.
      - degrades the merged code
      - The error is clamped before each update and pairs are taken only while
        the slope term is small.
-     - a logic bench case with a periodic out-and-back pulse after convergence
-     - later
+     - the logic bench case ``pulse_train``: six 2 us pulses to 1 V after
+       convergence move d by at most one code
+     - now
    * - 28
      - The model took its time constants from the leaf networks, which lack
        the extracted capacitance and differ from the channel's poles.
@@ -297,17 +301,17 @@ transistor channel under ``merge_ctrl`` through d_cosim.
        1 kHz at tt).
      - degrades THD below about 1.8 kHz
      - The release rule keeps a sine that crosses the band on the hold.
-     - THD against frequency as a make target, and a logic bench case with a
-       slow full-scale sine
-     - later
+     - ``make thd_curve`` (THD from 0.5 to 5 kHz at 1.9 V on the extracted
+       core, outside CI) and the logic bench case ``release_rule``
+     - now
    * - 30
      - A constant input inside the band cannot tell an offset from a gain, so
        an update of both from every pair trades one for the other.
      - degrades the merged code
      - d learns only from pairs near zero and g only from pairs far from it.
-     - a logic bench case that parks the input at half scale, then moves it
-       to minus half scale
-     - later
+     - the logic bench case ``half_scale_stay``: 10,000 conversions at
+       0.13 V, then -0.13 V, within two codes
+     - now
    * - 31
      - The pole match holds on the nominal channel only: over 300 mismatch
        samples at ss_cold the pole difference spreads with a sigma of 0.56 %
@@ -343,8 +347,8 @@ transistor channel under ``merge_ctrl`` through d_cosim.
      - degrades the merged code
      - g learns from the difference between the errors of far pairs of
        opposite sign, in which the offset cancels.
-     - a logic bench case parks the input at +0.6 of full scale for 20,000
-       conversions from reset
+     - the logic bench case ``one_side_from_reset``: 20,000 conversions at
+       0.15 V from reset leave g unmoved and both handover steps untrimmed
      - now
    * - 35
      - A release after 16 conversions inside the band drops a 1.9 V, 0.5 kHz
@@ -353,9 +357,9 @@ transistor channel under ``merge_ctrl`` through d_cosim.
      - degrades THD near 0.5 kHz
      - SW2 is released when ``|c| + 8|c - c_prev|`` falls below 3584, and a
        level parked between 3584 and 4096 after 64 conversions.
-     - logic bench cases with 1.9 V sines at 0.45, 0.5, 0.55 and 1 kHz and a
-       step from 1 V to 0.1 V; ``make thd_curve``, whose 0.5 kHz point also
-       runs at ss_hot
+     - the logic bench case ``release_rule`` (1.9 V sines at 0.45, 0.5, 0.55
+       and 1 kHz, and a step from 1 V to 0.1 V in two alignments with the
+       samples); ``make thd_curve``, whose 0.5 kHz point also runs at ss_hot
      - now
    * - 36
      - With capacitance-only extraction the route of ``sum_low`` is one node,

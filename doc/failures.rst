@@ -242,3 +242,34 @@ Step detection on the loaded source
    moved by more than 1 mV between saved points. With 95 ns steps the settling
    tail behind each step also did, so 16 fewer samples were scored. Fix: the
    deck writes the source ahead of the 50 Ohm, which moves only at the steps.
+
+Sign of the shifted high code
+   In the first cut of the calibration the high code shifted left by three
+   bits was formed as a concatenation, which is unsigned, so every negative
+   code was zero-extended when widened for the error. Negative far pairs then
+   read errors of thousands of codes and g ran to its limit within 600 pairs.
+   Fix: the shifted code is declared signed once and every expression uses it.
+
+A long release count against the merge staircase
+   The first release rule kept SW2 closed until ``|c| + 8|c - c_prev|`` fell
+   below 3584, or for 64 conversions below 4096, so that no 1.9 V sine above
+   0.45 kHz could reach the count. A staircase level at 0.232 V after a level
+   outside then stayed on the high range for 320 us, and ``merge`` at tt
+   counted nine misrouted samples. Fix: the count runs only on quiet
+   conversions (``2|c - c_prev| < 256``), which no such sine gives inside the
+   band, and is 16 again.
+
+A stored far error that never expired
+   g learned from each far pair against the last stored error of the other
+   sign. After a sine, a stay of 10,000 conversions on one side updated g at
+   every pair against one old, noisy error, and the merged code on the other
+   side moved by 6 codes (logic bench case ``half_scale_stay``). Fix: each
+   stored error serves at most 16 updates.
+
+A settling step read as slope
+   The eight-fold look-ahead read the tail of the filter's and the PGA's
+   settling after a step from 1 V to 0.1 V (325 to 466 codes five microseconds
+   later) as slope, so SW2 opened one conversion late and the low range came
+   at the ninth conversion in one alignment of the step with the samples. Fix:
+   a conversion whose slope has fallen to less than a quarter of the one
+   before is a settling step, and the two-fold prediction releases it.
