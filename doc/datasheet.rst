@@ -771,10 +771,12 @@ above (``make plots RUN=...``).
    extracted core (``make thd_curve``, ``doc/thd_curve.rst``, on commits
    74f15c9 to a659f94, which hold the same core and logic). SW2 stays closed at
    every sample from 0.5 to 5 kHz. ``out_high`` reads -99.5 to -106.2 dBc at tt
-   and -99.6 dBc at 0.5 kHz at ss_hot. Below 2 kHz its second harmonic rises
-   because the low op-amp, whose summing node F2 holds, swings between its
-   rails once each way a period in the negative half only, and that swing
-   moves ``sum_low`` and so ``ain`` by a small one-sided amount. The merged
+   and -99.6 dBc at 0.5 kHz at ss_hot. Below 2 kHz its second harmonic rises.
+   In one diagnostic run at 1 kHz the low op-amp, whose summing node F2
+   holds, swung between its rails once each way a period in the negative half
+   only, and ``out_low`` explained 84 to 88 % of the residual at
+   ``out_high``; how that swing moves ``sum_low`` (SW2's resistance or F2's
+   loop gain) was not established. The merged
    code reads about -84 dBc, set by the stand-in's own charge injection into
    the held value from which the bench quantizer takes the high code. Before
    the release rule was changed, ``out_high`` read -88.0 dBc at 1 kHz.
