@@ -93,7 +93,12 @@ released at least eight conversions before it leaves the band. An input that
 stops inside the band below 3584 is released at its second code, and one that
 stops between 3584 and 4096 after 16 quiet conversions (80 us). Inside the
 band a 1.9 V sine at 0.45 kHz still moves by about 400 codes a conversion, so
-it never counts as quiet.
+it never counts as quiet. A conversion whose slope has fallen to less than a
+quarter of the one before is the tail of a step's settling, and the two-fold
+prediction releases it. A step from 1 V to 0.1 V at the source therefore
+reaches the low range at the 7th or the 8th conversion after the step,
+depending on where the step falls between two samples (logic bench case
+``release_rule``).
 
 Fast exit
 ~~~~~~~~~
