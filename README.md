@@ -8,6 +8,9 @@ high range maps +-2 V about `vcm` (2.5 V) to +-1.6 V, and the low range maps
 the low range's summing node keeps its saturated amplifier from pulling a
 nonlinear current through the shared filter, so the merged channel gains at
 least 8 dB of dynamic range over the high range alone with the same 16-bit ADC.
+The range-select logic `merge_ctrl` also trims the merged code in the
+background, so that it stays continuous where it changes range: the low range
+sets the offset and the high range the gain.
 The whole analog core is drawn in Magic (both PGAs, the sample-and-hold and the
 bias generator, on one shared op-amp cell) and every row below simulates it
 extracted.
@@ -227,7 +230,10 @@ make test    # measurement tests, then signoff run on every configuration in sig
 `.ci/run` installs the Python packages, checks the tools and runs `make test`.
 Longer runs are make targets whose results are recorded in `doc/` or here:
 `make offsets` (the offset table, 30 mismatch samples a corner), `make budget`
-(the THD budget on the model), `make crossed` (each block's shortest bench at
+(the THD budget on the model), `make calibration` (the calibration's eight
+cases on the model at every corner, `doc/calibration.rst`), `make thd_curve`
+(THD against frequency on the extracted core, `doc/thd_curve.rst` and its
+curve, about 50 CPU-minutes), `make crossed` (each block's shortest bench at
 crossed corners), `make ledger` (the CPU ledger above) and `make plots` (the
 datasheet's pictures from a run, which needs matplotlib). `make logic` and
 `make flow` run the logic's benches and its OpenROAD flow on their own.
@@ -258,10 +264,10 @@ case 9).
 | `layout/` | `opamp.tcl` and one Magic script for each drawn block; `make layout` writes `build/layout/BLOCK.gds` and `.lef` |
 | `benches/` | ngspice decks, the shared channel fixture, the ADC sampler stand-in, the bench quantizer and the cosimulation wrapper around `merge_ctrl`; `stimuli.py` writes the staircase and the sine into `build/stimuli/` |
 | `meas/` | THD, merge-error and dynamic-range measurements that signoff runs |
-| `rtl/` | `merge_ctrl.sv`, the range-select and hold-timing logic, and its Icarus benches in `rtl/tb/` |
-| `model/` | the real-number SystemVerilog model of the channel with its two 16-bit ADCs, and the `model` bench that takes its parameters from block runs and the channel's poles |
+| `rtl/` | `merge_ctrl.sv`, the range-select, hold-timing and calibration logic, and its Icarus benches in `rtl/tb/` |
+| `model/` | the real-number SystemVerilog model of the channel with its two 16-bit ADCs, the `model` bench that takes its parameters from block runs and the channel's poles, and the `calibration` bench on the model |
 | `flow/` | the logic's run through the kit's stock OpenROAD flow on sky130hd |
-| `corners/` | the crossed-corner configuration, outside CI |
+| `corners/`, `curves/` | the crossed-corner configuration and the THD curve's, outside CI |
 | `tests/` | tests of the measurements; `tests/cases/` holds their fixed inputs, `tests/faults/` the planted faults |
 | `signoff/` | `nevrange.toml` (the channel, kind models), one configuration of kind analog for each drawn block, the locked limits, and `pending` |
 | `doc/` | the datasheet, the design review table, design failures, crossed corners, the offset table that `make offsets` writes with `offsets.py`, the THD budget that `make budget` writes with `budget.py`, the ledger script, and the pictures that `make plots` draws |
