@@ -267,7 +267,7 @@ Electrical characteristics
 --------------------------
 
 Every figure in this section comes from one run of ``.ci/run`` in a fresh
-clone with an empty HOME, on commit f52dae9, in which ``signoff run`` ended in
+clone with an empty HOME, on commit 3b39332, in which ``signoff run`` ended in
 SIGNOFF PASS for every configuration in ``signoff/``. Min and max are taken
 over the corners tt, ss_cold (ss, 4.5 V, -40 C, high passives), ss_hot (ss,
 4.5 V, 125 C, high passives) and ff_hot (ff, 5.5 V, 125 C, low passives),
@@ -522,10 +522,25 @@ range in use.
      -
      - 0
      - RTL, ``logic``
-   * - Logic slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate, routed
-     - 0.107 (fast)
+   * - Merged code's THD after calibration, 0.5 V 1 kHz, worst case
      -
-     - 0.441 (slow)
+     -
+     - -85.2 (ss_cold)
+     - dBc
+     - at most -80 (project row, ss_cold alone)
+     - model, ``calibration``
+   * - Merged code's deviation from its best straight line after
+       calibration, worst case
+     -
+     -
+     - 0.0037 (ss_cold)
+     - %
+     - at most 0.1 (project row, ss_cold alone)
+     - model, ``calibration``
+   * - Logic slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate, routed
+     - 0.108 (fast)
+     -
+     - 0.531 (slow)
      - ns
      - at least 0
      - sky130hd layout, ``flow``
@@ -563,7 +578,9 @@ tt its offsets read -0.036 mV (low) and -0.073 mV (high) against -0.036 mV
 and -0.070 mV on the extracted core, and its noise with the ADC's, from its
 own records, 20.1 uV (low) and 104.3 uV (high) against 20.1 uV and 103.7 uV
 from the transistors' sampled noise with the ADC's added. Over the corners
-the noise figures agree within 0.7 %. The logic maps to 716 sky130hd cells.
+the noise figures agree within 0.7 %. The logic maps to 2,981 sky130hd cells,
+against 716 before the calibration, most of the growth in the gain trim's
+16 by 16 multiplier and the two trims' accumulators.
 
 Input-offset difference before trim
 -----------------------------------

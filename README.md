@@ -32,7 +32,7 @@ extracted.
 ## Results
 
 The figures come from one run of `.ci/run` in a fresh clone with an empty
-HOME, on commit f52dae9: `signoff run` ended in SIGNOFF PASS for every
+HOME, on commit 3b39332: `signoff run` ended in SIGNOFF PASS for every
 configuration in `signoff/` (`nevrange`, `pga_high`, `pga_low`,
 `sample_hold`, `bias_gen`), with `signoff/pending` empty. Every transistor row
 simulates the whole core extracted from its layout (capacitance only), with
@@ -65,9 +65,11 @@ gives min, typical and max of every figure.
 | startup after a 100 us ramp | at most 50 us | 0 us | 0 us | extracted core | met (bias within 1 % before the ramp ends) |
 | model_agreement: model's low-range gain against the channel's | at most 0.2 % | 0.00005 % | 0.00011 %, ff_hot | model and extracted core | met |
 | model_pole_high, model_pole_low (project rows): the model's poles against the channel's | at most 0.3 % | 0.00001 % | 0.00001 % | model and extracted core | met |
-| logic_bench: failures of the Icarus bench around the model | 0 | 0 | (one run) | RTL | met |
+| calibration_thd (project row): merged code's THD after calibration, 0.5 V 1 kHz, worst of eight offset and gain cases | at most -80 dBc | -85.7 dBc (`make calibration`) | -85.2 dBc, ss_cold (CI runs ss_cold alone) | model, corner noise and poles from the extracted core | met |
+| calibration_linearity (project row): merged code's deviation from its best straight line after calibration | at most 0.1 % | 0.0070 % (`make calibration`) | 0.0037 %, ss_cold (CI) | model, as above | met |
+| logic_bench: failures of the Icarus bench around the model (20 cases, 12 of them on the calibration and the release rule) | 0 | 0 | (one run) | RTL | met |
 | logic_reset: output bits unknown after reset | 0 | 0 | (one run) | RTL | met |
-| flow_slack_slow, flow_slack_fast: worst of setup and hold, 5 % derate, routed | at least 0 ns | | 0.441 ns slow, 0.107 ns fast | sky130hd layout | met |
+| flow_slack_slow, flow_slack_fast: worst of setup and hold, 5 % derate, routed, 2,981 cells | at least 0 ns | | 0.531 ns slow, 0.108 ns fast | sky130hd layout | met |
 | flow_violations: routing DRC and antenna | 0 | 0 | (one run) | sky130hd layout | met |
 | pga_high_gain: dc gain of the drawn block against -0.8 | within +-0.25 % | -0.008 % | -0.010 %, ff_hot | block layout | met |
 | pga_low_gain: dc gain of the drawn block against -6.4 | within +-0.25 % | -0.013 % | -0.019 %, ff_hot | block layout | met |
@@ -84,14 +86,21 @@ already holds), is 18.7 uV (low) and 85.3 uV (high) at `ain`, and 18.9 uV and
 tt. The poles at tt are 178.05 kHz (high) and 178.20 kHz (low), and the
 model, which takes them from the channel, gives them back within 0.00001 %
 from a sine through it. The simulated THD leaves out the poly resistors'
-voltage coefficient, which the kit's model does not carry.
+voltage coefficient, which the kit's model does not carry. `merge` runs the
+calibration from reset through the staircase, as the channel ships, and its
+offset trim ends at -8 codes at tt. Outside CI, `make thd_curve` on the
+extracted core gives -99.5 to -106.2 dBc at `out_high` from 0.5 to 5 kHz at
+tt (-88.0 dBc at 1 kHz before the release rule was changed) and -99.6 dBc at
+0.5 kHz at ss_hot (`doc/thd_curve.rst`).
 
 The planted faults were caught: `cap_unit` (C_FB_L drawn and entered with
 C_FB_H's 28.5 um unit) by pole_match, `sample_hold_guard_well` (the hold
 pfet's well strapped to `vdd`) by droop and by LVS of `sample_hold`,
 `rnet_low_unit` (one R_FB_L unit entered 7 um long in the network's schematic,
 from which the model takes its resistances) by model_agreement, `settle_count`
-(the settle count read one conversion late) by logic_bench, and `array_dummy`
+(the settle count read one conversion late) and `calibration_gain_side` (g
+learning from each far pair's own error in place of the difference of
+opposite signs) by logic_bench, and `array_dummy`
 (the end dummy of the resistor row wired into R_FB_L) by LVS of `pga_low`.
 
 The input-offset difference between the ranges before trim, low range less
@@ -112,65 +121,73 @@ drawn (`make crossed`, `doc/crossed_corners.rst`), and none missed a limit.
 ## CPU time
 
 CI's CPU time is a budget of its own: a later machine may have two cores
-against CI's limit of two hours. `time bash .ci/run` on commit f52dae9, in the
-run above on eight cores, took 19 min 40 s of wall time and 89.2 minutes of
-CPU time (87.6 user, 1.6 system), under the 100 CPU-minutes aimed for and the
-141 of the channel with only `pga_low` drawn. An earlier run on commit d1d7d03
-took 18 min 42 s and 88.3 CPU-minutes. A later run on commit d4175ac, which
-changes only how the `model` bench and the ledger script call their tools,
-gave the same figures in 22 min 37 s and 106.5 CPU-minutes (104.7 user, 1.8
-system): CPU time on this machine varies by about a fifth between runs of the
-same work, so the 100 CPU-minutes are not held with margin, while the 141 are.
-No run was held to two cores. The
-ledger below comes from `make ledger` on commit d1d7d03 (the later commits
-change the PGA scripts' form, not their geometry, the fault patches' context,
-the ledger's layout and the documents), eight runs at a time on eight cores, and is laid
-out by `doc/ledger.py` in whole seconds. It runs each bench at every corner
-that a row reads it as a `signoff sim` of its own, and each drawn block's
-layout checks. Every `signoff sim` extracts the four drawn blocks again, which
+against CI's limit of two hours, so CI must stay within 141 CPU-minutes.
+`time bash .ci/run` on commit 3b39332, in the run above on eight cores, took
+28 min 52 s of wall time and 119.8 minutes of CPU time (117.8 user, 2.0
+system), within the 141. Before the calibration, three runs of the same
+benches took 88.3, 89.2 and 106.5 CPU-minutes (commits d1d7d03, f52dae9 and
+d4175ac), so CPU time on this machine varies by about a fifth between runs of
+the same work, and 119.8 leaves about 18 % of margin. No run was held to two
+cores.
+
+The ledger below comes from `make ledger` on commit a659f94 (the later commits
+move the THD of whole periods into `meas/thd.py` and add the THD curve and
+documents), seven runs at a time on eight cores, and is laid out by
+`doc/ledger.py` in whole seconds. It runs each bench at every corner that a
+row reads it as a `signoff sim` of its own, and each drawn block's layout
+checks. Every `signoff sim` extracts the four drawn blocks again, which
 `signoff run` does once and which is most of the 30-odd seconds of the
 shortest benches. The `gain` runs hold 30 mismatch samples a corner, and a
 fault is counted at the cost of its row's whole bench, although `cap_unit`
-reruns only the nominal `pole_match` row. The ledger's sum therefore lies
-above what CI spends.
+reruns only the nominal `pole_match` row and the logic bench stops at its
+first failing case (about a minute under either logic fault). The ledger's sum
+therefore lies above what CI spends. Against the ledger before the calibration
+(133.8 CPU-minutes on commit d1d7d03), the logic's flow grew from 8.3 to 19.0
+CPU-minutes, because the calibration's multiplier and accumulators take the
+logic from 716 to 2,981 cells and detailed routing and pin access grow with
+them. The logic bench grew from 0.3 to 2.7, and the calibration bench adds
+2.7. The transient benches read less than before on this run, which is the
+machine's spread, not a change of the decks.
 
 | configuration | bench | tt | ss_cold | ss_hot | ff_hot | no corner | CPU-minutes |
 |---|---|---|---|---|---|---|---|
-| bias_gen | currents | 6 | 6 | 6 | 6 |  | 0.4 |
-| bias_gen | lock,drc,lvs,pex,lef |  |  |  |  | 16 | 0.3 |
-| nevrange | thd | 191 | 185 | 185 | 195 |  | 12.6 |
-| nevrange | thd_nohold | 93 | 91 | 86 | 95 |  | 6.1 |
-| nevrange | gain | 184 | 186 | 185 | 245 |  | 13.3 |
-| nevrange | noise | 37 | 36 | 38 | 32 |  | 2.4 |
-| nevrange | merge | 557 | 529 | 546 | 584 |  | 36.9 |
-| nevrange | droop | 33 | 32 | 33 | 34 |  | 2.2 |
-| nevrange | stability | 42 | 46 | 43 | 40 |  | 2.9 |
-| nevrange | supply | 70 |  |  |  |  | 1.2 |
-| nevrange | recovery | 109 | 111 | 113 | 115 |  | 7.5 |
-| nevrange | startup | 58 | 58 | 64 | 61 |  | 4.0 |
-| nevrange | dr | 50 | 49 | 50 | 49 |  | 3.3 |
-| nevrange | model | 84 | 88 | 81 | 72 |  | 5.4 |
-| nevrange | logic |  |  |  |  | 20 | 0.3 |
-| nevrange | flow |  |  |  |  | 501 | 8.3 |
-| nevrange | fault cap_unit (spec:pole_match) |  |  |  |  | 800 | 13.3 |
-| nevrange | fault sample_hold_guard_well (spec:droop) |  |  |  |  | 132 | 2.2 |
-| nevrange | fault rnet_low_unit (spec:model_agreement) |  |  |  |  | 325 | 5.4 |
-| nevrange | fault settle_count (spec:logic_bench) |  |  |  |  | 20 | 0.3 |
-| pga_high | gain | 8 | 9 | 10 | 10 |  | 0.6 |
-| pga_high | lock,drc,lvs,pex,lef |  |  |  |  | 42 | 0.7 |
-| pga_low | gain | 9 | 8 | 9 | 8 |  | 0.6 |
-| pga_low | lock,drc,lvs,pex,lef |  |  |  |  | 30 | 0.5 |
+| bias_gen | currents | 6 | 5 | 5 | 5 |  | 0.4 |
+| bias_gen | lock,drc,lvs,pex,lef |  |  |  |  | 14 | 0.2 |
+| nevrange | thd | 132 | 136 | 126 | 189 |  | 9.7 |
+| nevrange | thd_nohold | 81 | 80 | 99 | 93 |  | 5.9 |
+| nevrange | merge | 457 | 475 | 453 | 484 |  | 31.2 |
+| nevrange | gain | 160 | 156 | 153 | 184 |  | 10.9 |
+| nevrange | noise | 27 | 29 | 29 | 31 |  | 1.9 |
+| nevrange | droop | 27 | 29 | 30 | 34 |  | 2.0 |
+| nevrange | stability | 38 | 34 | 35 | 35 |  | 2.4 |
+| nevrange | supply | 60 |  |  |  |  | 1.0 |
+| nevrange | recovery | 97 | 97 | 99 | 98 |  | 6.5 |
+| nevrange | startup | 61 | 66 | 65 | 64 |  | 4.3 |
+| nevrange | model | 94 | 99 | 96 | 83 |  | 6.2 |
+| nevrange | dr | 55 | 55 | 54 | 50 |  | 3.6 |
+| nevrange | calibration |  | 161 |  |  |  | 2.7 |
+| nevrange | logic |  |  |  |  | 163 | 2.7 |
+| nevrange | flow |  |  |  |  | 1143 | 19.0 |
+| nevrange | fault cap_unit (spec:pole_match) |  |  |  |  | 653 | 10.9 |
+| nevrange | fault sample_hold_guard_well (spec:droop) |  |  |  |  | 121 | 2.0 |
+| nevrange | fault rnet_low_unit (spec:model_agreement) |  |  |  |  | 372 | 6.2 |
+| nevrange | fault settle_count (spec:logic_bench) |  |  |  |  | 163 | 2.7 |
+| nevrange | fault calibration_gain_side (spec:logic_bench) |  |  |  |  | 163 | 2.7 |
+| pga_high | gain | 10 | 9 | 9 | 8 |  | 0.6 |
+| pga_high | lock,drc,lvs,pex,lef |  |  |  |  | 49 | 0.8 |
+| pga_low | gain | 8 | 10 | 9 | 7 |  | 0.6 |
+| pga_low | lock,drc,lvs,pex,lef |  |  |  |  | 35 | 0.6 |
 | pga_low | fault array_dummy (lvs) |  |  |  |  | not a bench | 0.0 |
-| sample_hold | drive | 31 | 29 | 30 | 28 |  | 2.0 |
-| sample_hold | lock,drc,lvs,pex,lef |  |  |  |  | 65 | 1.1 |
+| sample_hold | drive | 33 | 35 | 31 | 30 |  | 2.2 |
+| sample_hold | lock,drc,lvs,pex,lef |  |  |  |  | 75 | 1.2 |
 | sample_hold | fault sample_hold_guard_well (lvs) |  |  |  |  | not a bench | 0.0 |
 
-bias_gen: 0.7 CPU minutes
-nevrange: 127.7 CPU minutes
-pga_high: 1.3 CPU minutes
-pga_low: 1.1 CPU minutes
-sample_hold: 3.0 CPU minutes
-all: 133.8 CPU minutes
+bias_gen: 0.6 CPU minutes
+nevrange: 134.5 CPU minutes
+pga_high: 1.4 CPU minutes
+pga_low: 1.2 CPU minutes
+sample_hold: 3.4 CPU minutes
+all: 141.1 CPU minutes
 
 The `merge` and `thd` decks run `merge_ctrl` through d_cosim, and ngspice
 stops at every digital event. The logic's 10 MHz clock comes from a 5 MHz
