@@ -73,7 +73,7 @@ module merge_ctrl #(
   logic level_only;
 
   // prediction, and the longer look-ahead that releases sw2
-  logic [16:0] magnitude, slope, slope_before;
+  logic [16:0] magnitude, slope;
   logic signed [16:0] difference;
   logic [18:0] prediction;
   logic [20:0] look_ahead;
@@ -84,7 +84,6 @@ module merge_ctrl #(
     slope = difference < 0 ? 17'(-difference) : 17'(difference);
     prediction = 19'(magnitude) + {slope, 1'b0};
     look_ahead = 21'(magnitude) + {slope, 3'b000};
-    slope_before = previous_slope;
   end
 
   // rules for the next conversion
@@ -142,8 +141,7 @@ module merge_ctrl #(
 
     // sw2
     // a level parked in the band is released after RELEASE_AFTER quiet conversions; a sine
-    // fast enough to stay on the hold moves by more than the pair slope every conversion
-    // inside the band, so it never counts
+    // fast enough to stay on the hold is never quiet inside the band
     quiet = {slope, 1'b0} < 18'(QUIET_SLOPE);
     below_driving_next = (want_drive && below_drive && quiet) ? below_driving + 1'b1 : '0;
     if (!below_drive) level_only_next = 1'b0;
@@ -152,9 +150,9 @@ module merge_ctrl #(
     if (below_driving_next == 5'(RELEASE_AFTER)) below_driving_next = '0;
     demand = level_only_next ? 19'(magnitude) : prediction;
 
-    // a step that has come to rest settles by more than four times a conversion, which no
-    // sine does inside the band, so the short prediction releases it
-    settling = {slope, 2'b00} < 19'(slope_before);
+    // a slope under a quarter of the one before is a step coming to rest, which no sine
+    // inside the band gives, so the short prediction releases it
+    settling = {slope, 2'b00} < 19'(previous_slope);
 
     if (track_next || !hold_valid_next) drive_next = 1'b0;
     else if (demand >= 19'(T_DRIVE)) drive_next = 1'b1;
@@ -193,8 +191,8 @@ module merge_ctrl #(
   logic gain_update;
 
   function automatic logic signed [8:0] clamp(input logic signed [20:0] value);
-    if (value > 21'sd128) return 9'sd128;
-    if (value < -21'sd128) return -9'sd128;
+    if (value > 21'(CLAMP)) return 9'(CLAMP);
+    if (value < -21'(CLAMP)) return -9'(CLAMP);
     return 9'(value);
   endfunction
 
