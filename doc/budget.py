@@ -8,8 +8,10 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "model"))
 from meas.thd import periods_dbc as thd_dbc
 from meas.wavefile import DataError
+from model_bench import closed_loop
 
 SOURCES = [os.path.join(ROOT, path) for path in ("model/budget_tb.sv", "model/nevrange_model.sv", "rtl/merge_ctrl.sv")]
 WORK = os.path.join(ROOT, "build", "budget")
@@ -45,11 +47,6 @@ def read_parameters(path):
         if name not in params:
             raise BudgetError(f"{path}: no {name}")
     return params
-
-
-def closed_loop(r_in, r_fb, a0):
-    beta = r_in / (r_in + r_fb)
-    return -(r_fb / r_in) / (1 + 1 / (a0 * beta))
 
 
 def matched_r_fb_low(params):

@@ -11,7 +11,6 @@ MODEL_DIR = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(MODEL_DIR)
 sys.path.insert(0, ROOT)
 sys.path.insert(0, MODEL_DIR)
-from meas import dr
 from meas.thd import periods_dbc as thd_dbc
 from meas.wavefile import DataError
 import model_bench as bench
@@ -83,15 +82,10 @@ def case_parameters(params, case, pole_diff_pct=None):
     return result
 
 
-def closed_loop(r_in, r_fb, a0):
-    beta = r_in / (r_in + r_fb)
-    return -(r_fb / r_in) / (1 + 1 / (a0 * beta))
-
-
 def expected_trims(params):
     """d in low-range codes and g as a share, that make both ranges agree."""
-    high = closed_loop(params["r_in_high"], params["r_fb_high"], params["a0_high"])
-    low = closed_loop(params["r_in_low"], params["r_fb_low"], params["a0_low"])
+    high = bench.closed_loop(params["r_in_high"], params["r_fb_high"], params["a0_high"])
+    low = bench.closed_loop(params["r_in_low"], params["r_fb_low"], params["a0_low"])
     offset = 8 * high * CODES_PER_VOLT * (params["offset_high"] - params["offset_low"])
     return offset, 1 - 8 * high / low
 
@@ -268,18 +262,12 @@ class Runner:
 
 def corner_parameters(folder):
     """The model's parameters from the block and channel runs, with the corner's sampled noise."""
-    blocks = bench.figures(bench.simulate(bench.BLOCKS_DECK, folder, "blocks"), bench.BLOCK_FIGURES)
-    sweep = bench.read_sweep(os.path.join(folder, "opamp_sweep.txt"))
-    channel = bench.figures(bench.simulate(bench.CHANNEL_DECK, folder, "channel"), bench.CHANNEL_FIGURES)
-    params = bench.parameters(blocks, sweep, channel)
+    params, _ = bench.corner_parameters(folder)
 
     temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     if not math.isfinite(temperature):
         raise BenchError("SIGNOFF_TEMP is not set")
-    switch = dr.simulate(folder, "dr_switch.sp", {}, ["ron_high_ohm", "ron_low_ohm"])
-    noise = dr.simulate(folder, "dr_noise.sp", {"ron_high": switch["ron_high_ohm"], "ron_low": switch["ron_low_ohm"]},
-                        dr.NOISE_FIGURES)
-    sampled = dr.sampled_noise(noise, temperature)
+    sampled = bench.sampled_noise(folder, temperature)
     params["noise_high_ain"] = 1e-6 * sampled["sampled_high_uv"]
     params["noise_low_ain"] = 1e-6 * sampled["sampled_low_uv"]
     return params

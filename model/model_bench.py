@@ -237,6 +237,28 @@ def model_figures(means):
     return found
 
 
+def closed_loop(r_in, r_fb, a0):
+    """Inverting gain with the op-amp's finite open-loop gain."""
+    beta = r_in / (r_in + r_fb)
+    return -(r_fb / r_in) / (1 + 1 / (a0 * beta))
+
+
+def corner_parameters(folder):
+    """The model's parameters from the block and channel runs at the corner, and the channel's figures."""
+    blocks = figures(simulate(BLOCKS_DECK, folder, "blocks"), BLOCK_FIGURES)
+    sweep = read_sweep(os.path.join(folder, "opamp_sweep.txt"))
+    channel = figures(simulate(CHANNEL_DECK, folder, "channel"), CHANNEL_FIGURES)
+    return parameters(blocks, sweep, channel), channel
+
+
+def sampled_noise(folder, temperature):
+    """Each range's sampled noise at ain from .noise at the corner, with the stand-ins' switches as resistors."""
+    switch = dr.simulate(folder, "dr_switch.sp", {}, ["ron_high_ohm", "ron_low_ohm"])
+    noise = dr.simulate(folder, "dr_noise.sp", {"ron_high": switch["ron_high_ohm"], "ron_low": switch["ron_low_ohm"]},
+                        dr.NOISE_FIGURES)
+    return dr.sampled_noise(noise, temperature)
+
+
 def with_adc(sampled_uv, gain):
     """A range's sampled noise at ain with the ADC's noise and quantization added, referred the same way."""
     adc_uv = 1e6 * math.sqrt(ADC_NOISE ** 2 + (FULL_SCALE / CODES) ** 2 / 12)
@@ -245,10 +267,7 @@ def with_adc(sampled_uv, gain):
 
 def noise_figures(folder, params, temperature):
     """The transistors' sampled noise of each range, and the model's from records that carry it."""
-    switch = dr.simulate(folder, "dr_switch.sp", {}, ["ron_high_ohm", "ron_low_ohm"])
-    noise = dr.simulate(folder, "dr_noise.sp", {"ron_high": switch["ron_high_ohm"], "ron_low": switch["ron_low_ohm"]},
-                        dr.NOISE_FIGURES)
-    sampled = dr.sampled_noise(noise, temperature)
+    sampled = sampled_noise(folder, temperature)
     noisy = dict(params, noise_high_ain=1e-6 * sampled["sampled_high_uv"],
                  noise_low_ain=1e-6 * sampled["sampled_low_uv"])
     path = os.path.join(folder, "model_parameters_noise.txt")
@@ -309,12 +328,7 @@ def main():
     kind = netlist_kind(places["netlist"])
     print(f"pga_low netlist: {kind}")
 
-    blocks_text = simulate(BLOCKS_DECK, folder, "blocks")
-    blocks = figures(blocks_text, BLOCK_FIGURES)
-    sweep = read_sweep(os.path.join(folder, "opamp_sweep.txt"))
-    channel = figures(simulate(CHANNEL_DECK, folder, "channel"), CHANNEL_FIGURES)
-
-    params = parameters(blocks, sweep, channel)
+    params, channel = corner_parameters(folder)
     params_path = os.path.join(folder, "model_parameters.txt")
     write_parameters(params_path, params)
     text = run_model(folder, LEVELS_TOP, "levels", params_path, f"+first={LEVELS[0]}", f"+second={LEVELS[1]}",
