@@ -15,16 +15,9 @@ SETTLE = 2e-6
 
 
 def thd_dbc(values):
-    values = np.asarray(values, dtype=float)
     if len(values) != SAMPLES:
         raise DataError(f"{len(values)} samples in the window, expected {SAMPLES}")
-    power = np.abs(np.fft.rfft(values - values.mean())) ** 2
-    if power[1] <= 0:
-        raise DataError("no fundamental")
-    harmonics = power[2:SAMPLES // 2].sum()
-    if harmonics <= 0:
-        raise DataError("no harmonic power")
-    return 10 * np.log10(harmonics / power[1])
+    return period_dbc(values)
 
 
 def window_edges(time, clock):
