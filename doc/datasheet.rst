@@ -623,9 +623,10 @@ mismatch, the residual nonlinear current and the ranges' unequal poles, for a
 a period. Each contribution was computed on the model, with ``merge_ctrl`` in
 the loop, on a channel with every other contribution removed: the networks
 matched to an exact ratio of eight, both poles equal, the offsets zero, F2 and
-SW2 without resistance, no droop, and no noise. The model's parameters are
-those of the ``model`` bench at tt (``make budget`` on commit e90ad5a, the
-same netlists as the run above), with each range's pole from the extracted
+SW2 without resistance, no droop, and no noise, and with the calibration off.
+The model's parameters are those of the ``model`` bench at tt (``make budget``
+on commit 94f2239, the same netlists as the run above), with each range's pole
+from the extracted
 core's ac run; the gain mismatch is the ``gain`` row's +0.291 % at tt, and the
 offset mismatch is the 3 sigma and the mean of the offset difference at tt.
 ``make budget`` writes the table with ``doc/budget.py``, over eight periods of
@@ -636,8 +637,8 @@ leaves out the poly resistors' voltage coefficient.
 .. include:: thd_budget.rst
 
 Before trim, the offset difference dominates: its 3 sigma step at the
-handover gives -41.4 dBc, and even the mean offset difference gives -61.2 dBc.
-The gain mismatch at 3 sigma gives -66.2 dBc. The two poles, 0.08 % apart at
+handover gives -42.2 dBc, and even the mean offset difference gives -62.1 dBc.
+The gain mismatch at 3 sigma gives -67.3 dBc. The two poles, 0.08 % apart at
 tt, and the residual nonlinear current with the hold engaged both stay at the
 quantization floor, against -50.9 dBc for the same ideal channel with the
 hold gated off. The merged code's THD therefore depends on the offset and
@@ -744,8 +745,8 @@ inside the low range), the longer for the larger offset difference (7.1 mV),
 because the clamp limits each coarse step and only about one conversion in
 eleven of the sine lies near zero. d then lies within 2 to 3 codes and g
 within about 0.01 % of the cases' own values. After calibration the THD of the
-0.5 V sine lies within 3 dB of the 16-bit quantization floor (-87.1 dBc in the
-budget above), against -41.4 dBc for the offset difference at 3 sigma before.
+0.5 V sine lies within 3 dB of the 16-bit quantization floor (-86.9 dBc in the
+budget above), against -42.2 dBc for the offset difference at 3 sigma before.
 What remains is the step that the ranges' unequal time constants leave at each
 handover, which no offset or gain trim removes: with the low range's pole at
 its 3-sigma spread of -2.28 % the worst corner reads -80.4 dBc. The THD and

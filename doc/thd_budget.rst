@@ -6,20 +6,20 @@
    * - contribution
      - THD of the merged code, dBc
    * - none, the record's floor (16-bit quantization)
-     - -87.1
+     - -86.9
    * - gain mismatch alone, +0.291 %
-     - -66.2
+     - -67.3
    * - offset mismatch alone, +6.46 mV
-     - -41.4
+     - -42.2
    * - offset mismatch alone, +0.66 mV
-     - -61.2
+     - -62.1
    * - residual nonlinear current alone (F2 and SW2, follower offsets, droop)
-     - -87.2
+     - -86.9
    * - pole mismatch alone (each range's pole from the channel)
-     - -87.1
+     - -86.8
    * - none, with the hold gated off
      - -50.9
    * - all of the above
-     - -41.3
+     - -42.2
    * - all of the above, with the hold gated off
-     - -41.1
+     - -41.9

@@ -108,9 +108,10 @@ high range and referred to `ain`, is 0.66 mV mean and 6.46 mV at 3 sigma at
 tt, and at most 6.93 mV at 3 sigma (ss_cold), from `make offsets` on commit
 e90ad5a (`doc/offsets.rst`, 30 mismatch samples a corner, the same draws as
 the run above). Before trim this difference dominates the THD of the merged
-code: -41.4 dBc at 3 sigma for a 0.5 V, 1 kHz sine, against -66.2 dBc for the
+code: -42.2 dBc at 3 sigma for a 0.5 V, 1 kHz sine, against -67.3 dBc for the
 gain mismatch and the quantization floor for the poles (`doc/thd_budget.rst`,
-made by `make budget` on the model on commit e90ad5a).
+made by `make budget` on the model on commit 94f2239, with the calibration
+off).
 
 The merge figure at every corner is the first sample after SW2 closes on the
 staircase's first exit to -1.9 V (52.5 us), the plan's fast exit, with
