@@ -625,7 +625,7 @@ the loop, on a channel with every other contribution removed: the networks
 matched to an exact ratio of eight, both poles equal, the offsets zero, F2 and
 SW2 without resistance, no droop, and no noise, and with the calibration off.
 The model's parameters are those of the ``model`` bench at tt (``make budget``
-on commit 94f2239, the same netlists as the run above), with each range's pole
+on commit 38ea953, the same netlists as the run above), with each range's pole
 from the extracted
 core's ac run; the gain mismatch is the ``gain`` row's +0.291 % at tt, and the
 offset mismatch is the 3 sigma and the mean of the offset difference at tt.

@@ -110,7 +110,7 @@ e90ad5a (`doc/offsets.rst`, 30 mismatch samples a corner, the same draws as
 the run above). Before trim this difference dominates the THD of the merged
 code: -42.2 dBc at 3 sigma for a 0.5 V, 1 kHz sine, against -67.3 dBc for the
 gain mismatch and the quantization floor for the poles (`doc/thd_budget.rst`,
-made by `make budget` on the model on commit 94f2239, with the calibration
+made by `make budget` on the model on commit 38ea953, with the calibration
 off).
 
 The merge figure at every corner is the first sample after SW2 closes on the
