@@ -86,9 +86,12 @@ simulated:
 	  echo "$${run#build/signoff/}: $$(sed -n 's/^\* \(.*\), extracted by Magic$$/\1/p' $$cells | tr '\n' ' ')"; \
 	done; test $$found = 1 || { echo "no signoff run to read"; exit 1; }
 
-# offset difference table at every corner, 30 samples each
+# offset difference table at every corner, 300 samples each, outside ci
+# (about 97 cpu-minutes); OFFSET_CORES sets the cores of each corner's run
+OFFSET_CORES ?= 2
+
 offsets: all
-	$(PYTHON) doc/offsets.py
+	$(PYTHON) doc/offsets.py --cores $(OFFSET_CORES)
 
 # thd budget of the merged code on the model at tt; the mismatch figures are the
 # gain row's |mean| + 3 sigma and the offset difference's 3 sigma and mean at tt

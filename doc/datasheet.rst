@@ -271,9 +271,11 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from one run of ``.ci/run`` in a fresh
-clone with an empty HOME, on commit d5f6c76, in which ``signoff run`` ended in
-SIGNOFF PASS for every configuration in ``signoff/``. Min and max are taken
+Every figure in this section but the input-offset difference comes from one
+run of ``.ci/run`` in a fresh clone with an empty HOME, on commit d5f6c76, in
+which ``signoff run`` ended in SIGNOFF PASS for every configuration in
+``signoff/``; the offset difference comes from ``make offsets`` on the same
+circuit and layout (4). Min and max are taken
 over the corners tt, ss_cold (ss, 4.5 V, -40 C, high passives), ss_hot (ss,
 4.5 V, 125 C, high passives) and ff_hot (ff, 5.5 V, 125 C, low passives),
 with the corner in parentheses, and typ is tt. "Extracted macro" means the
@@ -410,13 +412,14 @@ range in use.
      -
      - 0.6 to 1.8
      - layout, ``bias_gen_currents``
-   * - Input-offset difference before trim, low less high, 3 sigma
-     - 3.84 (ff_hot)
-     - 4.05
-     - 4.29 (ss_cold)
+   * - Input-offset difference before trim, low less high, 3 sigma of
+       300 mismatch samples (4)
+     - 4.85 (ff_hot)
+     - 5.17
+     - 5.54 (ss_cold)
      - mV
      -
-     - extracted macro, ``gain``
+     - extracted macro, ``gain`` (``make offsets``)
    * - Low-range noise, 10 Hz to 100 kHz, flicker included
      - 9.64 (ss_cold)
      - 10.03
@@ -487,7 +490,9 @@ range in use.
      - pF
      -
      - extracted macro, ``droop``
-   * - Recovery from saturation to 0.05 % of full scale, both signs
+   * - Recovery from saturation to 0.05 % of full scale, both signs, timed
+       from SW2's release with the input settled at the low range's far
+       edge (3)
      - 5.98 (ff_hot)
      - 7.56
      - 10.30 (ss_hot)
@@ -569,8 +574,13 @@ range in use.
 (1) The kit's model of res_high_po leaves out the poly resistors' voltage
 coefficient, so every simulated THD figure here leaves out the resistors' own
 nonlinearity. THD is read from ``out_high`` 2 ns ahead of each sampling edge,
-with the ADC stand-in's 10 pF kept as the load, because the stand-in's own
-charge injection sets the THD of its held value.
+with the bench's ADC stand-in as the load: the ``tgate`` cell (nfet_g5v0d10v5
+W=4 um and pfet_g5v0d10v5 W=8 um, both L=0.5 um) onto 10 pF of MIM returned
+to ``vss``, its clocks driven with 2 ns edges through 1 kOhm, tracking 2.5 us
+of each 5 us. The ADC's own sampling switch kicks ``out_high`` at each edge,
+so the THD read at ``out_high`` holds for this stand-in only; an ADC with
+another switch, capacitor return or tracking time needs its own run. The THD
+of the stand-in's held value is set by the stand-in's own charge injection.
 
 (2) ngspice has no periodic noise analysis, so each range's sampled noise is
 an estimate: ``.noise`` over the whole band, 1 Hz to 10 GHz, at the stand-in's
@@ -585,6 +595,21 @@ rms already holds the converter's own sampling noise; counted twice it would
 overstate the high range's noise more than the low range's. With it, the
 sampled noise at tt reads 18.9 uV (low) and 87.9 uV (high), and ``dr`` prints
 both.
+
+(3) The ``recovery`` bench holds the source at +1.08 V or -1.08 V, with the
+low range saturated and SW2 driving ``sum_low`` from the hold (the hold at
+``vcm`` or 10 mV either side), steps it at 20 us to the far edge of the low
+range (-0.27 V or +0.27 V), and releases SW2 13.5 us later, once the external
+filter has settled. The time runs from that release to the last instant at
+which ``out_low`` is 0.8 mV (0.05 % of 1.6 V) from its final value. It leaves
+out the external filter's own settling after the step and the conversions
+that ``merge_ctrl`` waits before it releases SW2, so a time counted from the
+end of an overload is longer by both.
+
+(4) ``make offsets`` on commit 9c3a768, whose circuit and layout are those of
+the CI run, outside CI: 300 mismatch samples a corner of the ``gain`` bench,
+of which the gain_mismatch row draws the first 30 in CI. Section
+Input-offset difference before trim gives each corner.
 
 The model takes each range's pole from the extracted macro's ac run at the
 corner, and gives it back from a sine through the model within 0.00001 %. At
@@ -601,10 +626,14 @@ Input-offset difference before trim
 
 The input offset of each range is the value of ``ain`` - ``vcm`` at which its
 output equals ``vcm``. The difference, low range less high range, comes from
-the 30 mismatch samples a corner of the ``gain`` bench in the run above, on
-the extracted macro, tabulated by ``doc/offsets.py --reuse`` from that run's
-folder (``doc/offsets.rst``; ``make offsets`` runs the same samples afresh).
-The op-amp's full-copy bias chain brought the 3 sigma down from about 6.5 mV.
+300 mismatch samples a corner of the ``gain`` bench on the extracted macro,
+run by ``make offsets`` on commit 9c3a768 outside CI and tabulated by
+``doc/offsets.py`` (``doc/offsets.rst``). Three hundred samples fix a 3-sigma
+figure to within about -7 % to +9 % (95 % confidence); the 30 that the
+gain_mismatch row draws in CI fix it only to within about -20 % to +34 %, too
+loosely to size a trim range. In the same run each range's own offset reads
+2.31 to 2.62 mV (low) and 4.12 to 4.70 mV (high) at 3 sigma over the corners,
+and the largest difference of the 1,200 samples is 5.22 mV (ss_cold).
 
 .. list-table::
    :header-rows: 1
@@ -613,21 +642,21 @@ The op-amp's full-copy bias chain brought the 3 sigma down from about 6.5 mV.
      - Mean (mV)
      - 3 sigma (mV)
    * - tt
-     - -0.007
-     - 4.052
+     - 0.090
+     - 5.174
    * - ss_cold
-     - -0.033
-     - 4.286
+     - 0.059
+     - 5.536
    * - ss_hot
-     - -0.059
-     - 3.961
+     - 0.041
+     - 5.034
    * - ff_hot
-     - 0.053
-     - 3.842
+     - 0.157
+     - 4.854
 
 The background calibration below removes this difference from the merged
 code, but not from either range: the merged code keeps the low range's own
-offset.
+offset. Its cases apply differences of up to 7.1 mV.
 
 THD error budget
 ----------------

@@ -7,7 +7,8 @@ specification added cases 9 to 12, and a review of the revised plan against
 the first-cut channel added cases 13 to 19. A review of the built channel added
 cases 20 to 24, one of the plan for the drawn core and the calibration cases
 25 to 30, and one of the drawn core and the revised plan for the calibration,
-the channel macro and the channel pair cases 31 to 36. Each row gives the failing case, its severity, the fix that the design
+the channel macro and the channel pair cases 31 to 36, and a reading of the
+datasheet case 37. Each row gives the failing case, its severity, the fix that the design
 carries, and the bench or run in CI that covers it. The last column says whether
 that test runs now or belongs to later work. The logic bench cases are those of ``rtl/tb/logic_bench.sv``, which
 runs ``merge_ctrl`` around the channel model, and ``merge`` and ``thd`` run the
@@ -373,4 +374,12 @@ transistor channel under ``merge_ctrl`` through d_cosim.
      - ``layout/nevrange.tcl`` stops above 5 Ohm (1.25 Ohm at the kit's
        highest sheet and via resistance); the macro's pole row at every
        corner and the planted fault ``out_low_beside_sum_low``
+     - now
+   * - 37
+     - 30 samples put the offset difference's 3 sigma 22 % low; THD at
+       ``out_high`` holds for the bench's stand-in only; recovery lacked its
+       start.
+     - misleads the datasheet
+     - 300 samples a corner; stand-in and start named.
+     - ``make offsets``
      - now

@@ -55,7 +55,7 @@ gives min, typical and max of every figure.
 | merge_typical: merge error under `merge_ctrl`, share of the active range's full scale | at most 0.5 % | 0.344 % | (tt only) | extracted macro | met |
 | merge_corners | at most 0.5 % | 0.344 % | 0.480 %, ss_hot | extracted macro | met |
 | merge_routing (project row): settled samples inside the low range taken from the high range | 0 | 0 | 0 at every corner | extracted macro | met |
-| thd_hold: high-range THD at `out_high`'s sampling instants, 1.9 V 5 kHz, hold engaged | at most -80 dBc | -105.8 dBc | -102.0 dBc, ss_hot | extracted macro | met |
+| thd_hold: high-range THD at `out_high`'s sampling instants, 1.9 V 5 kHz, hold engaged, with the bench's ADC stand-in as the load | at most -80 dBc | -105.8 dBc | -102.0 dBc, ss_hot | extracted macro | met |
 | thd_hold_stretch | at most -90 dBc at tt | -105.8 dBc | | extracted macro | stretch, met |
 | thd_nohold (project row): the same sine with the hold never engaged | at least -60 dBc | -47.4 dBc | -49.6 dBc, ss_hot | extracted macro | met |
 | gain_mismatch: \|mean\| + 3 sigma, 30 samples | within +-0.5 % | -0.210 % | -0.213 %, ff_hot | extracted macro | met |
@@ -64,7 +64,7 @@ gives min, typical and max of every figure.
 | pole_match_spread (project row): the same, \|mean\| + 3 sigma over the 30 samples | within +-2 % | +0.73 % | -1.19 %, ss_cold | extracted macro | met |
 | noise_low: 10 Hz to 100 kHz, referred to ain | at most 18 uV | 10.03 uV | 12.00 uV, ss_hot | extracted macro | met |
 | droop at 125 C | at most 5 mV/s | 0.076 mV/s | 0.127 mV/s, ff_hot | extracted macro | met |
-| recovery, both signs, hold offset 0 and +-10 mV | at most 15 us | 7.56 us | 10.30 us, ss_hot | extracted macro | met |
+| recovery, both signs, hold offset 0 and +-10 mV, timed from SW2's release with the input settled at the low range's far edge | at most 15 us | 7.56 us | 10.30 us, ss_hot | extracted macro | met |
 | supply current, from the vdd pin | at most 1.7 mA at tt | 1.177 mA | (tt only) | extracted macro | met |
 | dr_gain: merged dynamic range over the high range's | at least 8 dB | 14.26 dB | 13.89 dB, ss_hot | model, corner noise from the extracted macro | met |
 | dr_gain_stretch | at least 12 dB | 14.26 dB | 13.89 dB, ss_hot | model | stretch, met |
@@ -89,7 +89,11 @@ gives min, typical and max of every figure.
 | drc (the kit's KLayout deck and Magic), lvs, lef of each drawn block, the macro and the pair | zero errors, a match | | | layout | met |
 
 Other figures of the same run: the stand-in's held value reads -83.8 dBc with
-the hold at tt, which is the stand-in's own charge injection; each range's
+the hold at tt, which is the stand-in's own charge injection. The stand-in is
+the `tgate` cell (4 um nfet, 8 um pfet, L 0.5 um) onto 10 pF of MIM returned
+to `vss`, clocked through 1 kOhm and tracking 2.5 us of each 5 us; its switch
+kicks `out_high` at each sampling edge, so the THD at `out_high` holds for
+this stand-in only, and another ADC needs its own run. Each range's
 sampled noise at tt, without the stand-in's own kT/C (which the ADC's 45 uV
 already holds), is 19.1 uV (low) and 87.0 uV (high) at `ain`, and 19.3 uV and
 89.6 uV with it; with the ADC's noise the model's records give 20.5 uV and
@@ -122,14 +126,16 @@ row wired into R_FB_L) by LVS of `pga_low`, and `out_low_beside_sum_low`
 157 fF more between them) by macro_pole_match at tt and ss_cold.
 
 The input-offset difference between the ranges before trim, low range less
-high range and referred to `ain`, is -0.01 mV mean and 4.05 mV at 3 sigma at
-tt, and at most 4.29 mV at 3 sigma (ss_cold), from the `gain` bench's 30
-mismatch samples a corner in the run above (`doc/offsets.rst`, tabulated by
-`doc/offsets.py --reuse` from that run's folder). Before trim this difference
-dominates the THD of the merged code: on the op-amp's former bias chain, with
-6.46 mV at 3 sigma, it gave -42.2 dBc for a 0.5 V, 1 kHz sine, against
--67.3 dBc for the gain mismatch and the quantization floor for the poles
-(`doc/thd_budget.rst`, made by `make budget` on the model on commit 38ea953,
+high range and referred to `ain`, is +0.09 mV mean and 5.17 mV at 3 sigma at
+tt, and at most 5.54 mV at 3 sigma (ss_cold), from 300 mismatch samples a
+corner of the `gain` bench on the extracted macro, run by `make offsets` on
+commit 9c3a768 outside CI (`doc/offsets.rst`). The gain_mismatch row's 30
+samples in CI are the first 30 of these, and fix a 3-sigma figure only to
+within about -20 % to +34 %. Before trim this difference dominates the THD
+of the merged code: the THD budget, on the op-amp's former bias chain with
+6.46 mV at 3 sigma from 30 samples, gave -42.2 dBc for a 0.5 V, 1 kHz sine,
+against -67.3 dBc for the gain mismatch and the quantization floor for the
+poles (`doc/thd_budget.rst`, made by `make budget` on the model on commit 38ea953,
 with the calibration off, and not rerun).
 
 The merge figure at every corner is the first sample after SW2 closes on the
@@ -282,7 +288,8 @@ make test    # measurement tests, then signoff run on every configuration in sig
 
 `.ci/run` installs the Python packages, checks the tools and runs `make test`.
 Longer runs are make targets whose results are recorded in `doc/` or here:
-`make offsets` (the offset table, 30 mismatch samples a corner), `make budget`
+`make offsets` (the offset table, 300 mismatch samples a corner, 97
+CPU-minutes; 15.5 minutes with `OFFSET_CORES=7`), `make budget`
 (the THD budget on the model), `make calibration` (the calibration's eight
 cases on the model at every corner, `doc/calibration.rst`), `make thd_curve`
 (THD against frequency on the extracted core, `doc/thd_curve.rst` and its
