@@ -34,7 +34,8 @@ strip, and its crosstalk is a row of its own.
 ## Results
 
 The figures come from one run of `.ci/run` in a fresh clone with an empty
-HOME, on commit d5f6c76 (the run on 7b2c499 before it gave the same figures
+HOME, on commit d5f6c76 (the runs on 7b2c499 before it and on 5916676 after
+it, with the same circuit, layout, logic and benches, gave the same figures
 for every row): `signoff run` ended in SIGNOFF PASS for every
 configuration in `signoff/` (`nevrange`, `nevrange_macro`, `nevrange_pair`,
 `pga_high`, `pga_low`, `sample_hold`, `bias_gen`), with `signoff/pending`
@@ -155,12 +156,15 @@ commit 7b2c499 with the same decks and the same figures, took 31 min 3 s and
 109.9 CPU-minutes for everything but `pga_low`'s configuration (about 1.5
 CPU-minutes), which a stopped earlier run had left a file in, so the same
 work read 111 and 137 CPU-minutes on two runs an hour apart with nothing else
-running.
-Commit 3b39332, before the macro and the pair, took 119.8 CPU-minutes. The
-run-to-run spread of about a fifth that this machine shows is as large as
-what the two new configurations cost less the flow's reuse of global
-routing's pin access (about 3.7 CPU-minutes), so the budget has no margin
-left for a larger design: the next step that adds a bench must first make a
+running. The run on commit 5916676, whose benches and drawn geometry are
+those of d5f6c76 (the offset script, its tests and documents changed), took
+47 min 9 s and 167.5 CPU-minutes (165.1 user, 2.4 system), again with
+nothing else running: 19 % over the 141, so CI does not hold its budget
+now. Commit 3b39332, before the macro and the pair, took 119.8
+CPU-minutes. The same work has read 111 to 168 CPU-minutes on this machine,
+a spread far larger than what the two new configurations cost less the
+flow's reuse of global routing's pin access (about 3.7 CPU-minutes), so the
+budget has no margin: the next step that adds a bench must first make a
 deck cheaper (`merge`, a third of CI's time, is the candidate). No run was
 held to two cores.
 
