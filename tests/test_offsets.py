@@ -75,7 +75,7 @@ def test_summary_of_another_count_fails():
 
 
 def test_default_is_three_hundred_samples(tmp_path):
-    result, table = generate(make_runs(tmp_path, samples=300, corners=("tt", "ss_cold", "ss_hot", "ff_hot")), None)
+    result, table = generate(make_runs(tmp_path, samples=300), None)
     assert result.returncode == 0, result.stderr
     text = table.read_text()
     assert "--samples 300``" in text
